@@ -1,0 +1,54 @@
+jabram access, clock to Q of both read values with all 16 bits moving
+* ==============================================================================
+* access.sp  read access time, complement word read first
+* ==============================================================================
+
+vdd vdd 0 {vdd}
+.model stimulus d_source(input_file="$ROOT/benches/access.vec")
+.include $ROOT/benches/stimulus.spice
+.include $ROOT/benches/pins.spice
+
+* Word 5 holds 0xFFFF and word 10 holds 0x0000. Word 10 is read at 45 ns, so
+* the read of word 5 at 55 ns moves every Q up and the read of word 10 at
+* 65 ns moves every Q down.
+.tran 20p 85n 0 50p
+
+.control
+set num_threads=1
+save clk vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+run
+let half = v(vdd)[0] / 2
+let low = 0.1 * v(vdd)[0]
+let high = 0.9 * v(vdd)[0]
+
+* last Q crossing in each read phase
+* A failed meas keeps its old value, so each is preset to a value that fails.
+let worst = 0
+let settled = 1
+let read = 0
+while read lt 2
+  let edge = 55n + 10n * read
+  let stop = edge + 5n
+  let tclk = 0
+  meas tran tclk when v(clk)=$&half rise=1 from=$&edge to=$&stop
+  let bit = 0
+  while bit lt 16
+    let tq = 1
+    meas tran tq when v(q$&bit)=$&half cross=last from=$&edge to=$&stop
+    meas tran vend find v(q$&bit) at=$&stop
+    let late = tq - tclk
+    let worst = worst + (late - worst) * (late gt worst)
+    if read eq 0
+      let settled = settled * (vend gt high)
+    else
+      let settled = settled * (vend lt low)
+    end
+    let bit = bit + 1
+  end
+  let read = read + 1
+end
+let read_ns = worst * 1e9
+let q_settled = settled
+print read_ns q_settled
+.endc
+.end
