@@ -11,10 +11,13 @@ vdd vdd 0 {vdd}
 * Word 5 holds 0xFFFF and word 10 holds 0x0000. Word 10 is read at 45 ns, so
 * the read of word 5 at 55 ns moves every Q up and the read of word 10 at
 * 65 ns moves every Q down.
+.options klu
 .tran 20p 85n 0 50p
 
 .control
 set num_threads=1
+* XSPICE devices make ngspice drop trtol to 1; this restores the default.
+set xtrtol=7
 save clk vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 run
 let half = v(vdd)[0] / 2

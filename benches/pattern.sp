@@ -35,7 +35,7 @@ aflag   [d_done d_fail d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 .model clkbridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model qbridge   adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model outbridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=150p t_fall=150p)
-.model bist      d_cosim simulation="ivlng" sim_args=["$ROOT/build/jabram_bist.vvp"] delay=0
+.model bist      d_cosim simulation="ivlng" sim_args=["$ROOT/build/jabram_bist.vvp"] delay=1p
 
 * ------------------------------------------------------------------------------
 * Macro
@@ -45,10 +45,13 @@ aflag   [d_done d_fail d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+.options klu
 .tran 20p 700n 0 100p
 
 .control
 set num_threads=1
+* XSPICE devices make ngspice drop trtol to 1; this restores the default.
+set xtrtol=7
 save clk done fail b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd
 +    xdut.al0 xdut.al1 xdut.al2 xdut.al3 xdut.cel
 +    xdut.wwl0 xdut.wwl1 xdut.wwl2 xdut.wwl3 xdut.wwl4 xdut.wwl5 xdut.wwl6 xdut.wwl7

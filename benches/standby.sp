@@ -8,33 +8,97 @@ vdd vdd 0 pwl(0 0 10n {vdd})
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/benches/pins.spice
 
-* Background 0x0000 with Q at 0xFFFF, then background 0xFFFF with Q at
-* 0x0000. After each, the clock stops low (last edge at 200 ns, 980 ns) and
-* then high with CE low (last edge at 505 ns, 1285 ns). Each window starts
-* 60 ns after the last edge and lasts 200 ns.
-.tran 100p 1580n
+* Word 0 is written 0xFFFF and read, then every row is written 0x0000, so Q
+* holds the opposite word. The clock stops low after the falling edge at
+* 200 ns and high after the rising edge at 295 ns with CE low. Word 0 is then
+* read (Q at 0x0000), every row is written 0xFFFF, and the clock stops low at
+* 560 ns and high at 655 ns. Each 40 ns window starts 50 ns after its edge.
+.options klu
+.tran 100p 745n 0 100p
 
 .control
 set num_threads=1
-save vdd#branch vdd
+* XSPICE devices make ngspice drop trtol to 1; this restores the default.
+set xtrtol=7
+save vdd#branch vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++    xdut.xcolumn0.xcell0.q xdut.xcolumn0.xcell0.qb xdut.xcolumn1.xcell1.q xdut.xcolumn1.xcell1.qb xdut.xcolumn2.xcell2.q xdut.xcolumn2.xcell2.qb xdut.xcolumn3.xcell3.q xdut.xcolumn3.xcell3.qb
++    xdut.xcolumn4.xcell4.q xdut.xcolumn4.xcell4.qb xdut.xcolumn5.xcell5.q xdut.xcolumn5.xcell5.qb xdut.xcolumn6.xcell6.q xdut.xcolumn6.xcell6.qb xdut.xcolumn7.xcell7.q xdut.xcolumn7.xcell7.qb
++    xdut.xcolumn8.xcell8.q xdut.xcolumn8.xcell8.qb xdut.xcolumn9.xcell9.q xdut.xcolumn9.xcell9.qb xdut.xcolumn10.xcell10.q xdut.xcolumn10.xcell10.qb xdut.xcolumn11.xcell11.q xdut.xcolumn11.xcell11.qb
++    xdut.xcolumn12.xcell12.q xdut.xcolumn12.xcell12.qb xdut.xcolumn13.xcell13.q xdut.xcolumn13.xcell13.qb xdut.xcolumn14.xcell14.q xdut.xcolumn14.xcell14.qb xdut.xcolumn15.xcell15.q xdut.xcolumn15.xcell15.qb
++    xdut.xcolumn0.xcell15.q xdut.xcolumn0.xcell15.qb xdut.xcolumn1.xcell14.q xdut.xcolumn1.xcell14.qb xdut.xcolumn2.xcell13.q xdut.xcolumn2.xcell13.qb xdut.xcolumn3.xcell12.q xdut.xcolumn3.xcell12.qb
++    xdut.xcolumn4.xcell11.q xdut.xcolumn4.xcell11.qb xdut.xcolumn5.xcell10.q xdut.xcolumn5.xcell10.qb xdut.xcolumn6.xcell9.q xdut.xcolumn6.xcell9.qb xdut.xcolumn7.xcell8.q xdut.xcolumn7.xcell8.qb
++    xdut.xcolumn8.xcell7.q xdut.xcolumn8.xcell7.qb xdut.xcolumn9.xcell6.q xdut.xcolumn9.xcell6.qb xdut.xcolumn10.xcell5.q xdut.xcolumn10.xcell5.qb xdut.xcolumn11.xcell4.q xdut.xcolumn11.xcell4.qb
++    xdut.xcolumn12.xcell3.q xdut.xcolumn12.xcell3.qb xdut.xcolumn13.xcell2.q xdut.xcolumn13.xcell2.qb xdut.xcolumn14.xcell1.q xdut.xcolumn14.xcell1.qb xdut.xcolumn15.xcell0.q xdut.xcolumn15.xcell0.qb
 run
 let idd = -vdd#branch
-let worst = 0
-let spread = 0
-foreach start 260n 565n 1040n 1345n
-  let a = $start
-  let b = a + 100n
-  let c = a + 200n
-  meas tran first avg idd from=$&a to=$&b
-  meas tran second avg idd from=$&b to=$&c
-  let mean = (first + second) / 2
-  let halves = 100 * abs(first - second) / mean
-  let worst = worst + (mean - worst) * (mean gt worst)
-  let spread = spread + (halves - spread) * (halves gt spread)
-  print mean halves
+let vfull = v(vdd)[length(v(vdd)) - 1]
+let low = 0.1 * vfull
+let high = 0.9 * vfull
+
+* windows: low 0x0000, high 0x0000, low 0xFFFF, high 0xFFFF
+compose starts values 250n 345n 610n 705n
+let means = vector(4)
+let halves = vector(4)
+let held = 1
+
+* mean current and background of each window
+* A failed meas keeps its old value, so each is preset to a value that fails.
+let window = 0
+while window lt 4
+  let begin = starts[window]
+  let middle = begin + 20n
+  let finish = begin + 40n
+  let first = -1
+  let second = 1
+  meas tran first avg idd from=$&begin to=$&middle
+  meas tran second avg idd from=$&middle to=$&finish
+  let means[window] = (first + second) / 2
+  let halves[window] = 100 * abs(first - second) / abs(means[window])
+  let ones = (window gt 1)
+
+  * diagonal and anti-diagonal cells, and Q at the opposite word
+  foreach moment begin finish
+    let at = $moment
+    let bit = 0
+    while bit lt 16
+      let row = 15 - bit
+      let vq = vfull / 2
+      let vqb = vfull / 2
+      meas tran vq find v(xdut.xcolumn{$&bit}.xcell{$&bit}.q) at=$&at
+      meas tran vqb find v(xdut.xcolumn{$&bit}.xcell{$&bit}.qb) at=$&at
+      let held = held * ((ones * (vq lt low) * (vqb gt high)) + ((1 - ones) * (vq gt high) * (vqb lt low)))
+      let vq = vfull / 2
+      let vqb = vfull / 2
+      meas tran vq find v(xdut.xcolumn{$&bit}.xcell{$&row}.q) at=$&at
+      meas tran vqb find v(xdut.xcolumn{$&bit}.xcell{$&row}.qb) at=$&at
+      let held = held * ((ones * (vq lt low) * (vqb gt high)) + ((1 - ones) * (vq gt high) * (vqb lt low)))
+      let vpin = vfull / 2
+      meas tran vpin find v(q$&bit) at=$&at
+      let held = held * ((ones * (vpin lt low)) + ((1 - ones) * (vpin gt high)))
+      let bit = bit + 1
+    end
+  end
+  let window = window + 1
 end
-let idd_ua = worst * 1e6
-let halves_pct = spread
-print idd_ua halves_pct
+
+* figures
+let idd_low_zeros_ua = means[0] * 1e6
+let idd_high_zeros_ua = means[1] * 1e6
+let idd_low_ones_ua = means[2] * 1e6
+let idd_high_ones_ua = means[3] * 1e6
+let halves_pct = max(halves)
+let background_held = held
+print idd_low_zeros_ua idd_high_zeros_ua idd_low_ones_ua idd_high_ones_ua
+print halves_pct background_held
+
+* idd_ua only for a valid measurement
+* The row fails on a missing figure, so a window whose halves disagree or
+* whose background did not hold withholds the figure instead of passing it.
+if (held eq 1) and (halves_pct le 5)
+  let idd_ua = max(means) * 1e6
+  print idd_ua
+else
+  echo standby: idd_ua withheld, background not held or window halves apart
+end
 .endc
 .end

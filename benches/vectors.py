@@ -26,18 +26,20 @@ def expand(operations):
     """Rows for a list of (kind, period_ns, address, data) operations.
 
     kind is W (write), R (read), I (idle cycle, CE low, WE as given by data),
-    L (clock stopped low, CE low) or H (clock stopped high, CE low); for L and
-    H, period_ns is how long the clock stays stopped.
+    B (blocked write, CE low with WE, A and D driven as for a write), L (clock
+    stopped low, CE low) or H (clock stopped high, CE low); for L and H,
+    period_ns is how long the clock stays stopped.
     """
     rows = [row(0.0, 0, 0, 0, 0, 0)]
     time = START_NS
     rises = []
     for kind, period, address, data in operations:
-        if kind in ("W", "R", "I"):
-            ce = 0 if kind == "I" else 1
-            we = 1 if kind == "W" or (kind == "I" and data) else 0
-            rows.append(row(time, 0, ce, we, address, data if kind == "W" else 0))
-            rows.append(row(time + period / 2, 1, ce, we, address, data if kind == "W" else 0))
+        if kind in ("W", "R", "I", "B"):
+            ce = 1 if kind in ("W", "R") else 0
+            we = 1 if kind in ("W", "B") or (kind == "I" and data) else 0
+            pins = data if kind in ("W", "B") else 0
+            rows.append(row(time, 0, ce, we, address, pins))
+            rows.append(row(time + period / 2, 1, ce, we, address, pins))
             rises.append(time + period / 2)
         elif kind == "L":
             rows.append(row(time, 0, 0, 0, address, 0))
@@ -51,6 +53,17 @@ def expand(operations):
     return rows, rises
 
 
+# A stopped clock gives 50 ns for the last edge to settle and a 40 ns window;
+# the clock rises 5 ns into a high stop and the window ends 5 ns early.
+STOPPED_LOW_NS = 90.0
+STOPPED_HIGH_NS = 100.0
+
+HOLD_A = 3
+HOLD_B = 12
+HOLD_C = 6
+HOLD_VALUE = 0x5AA5
+
+
 def background(period, data):
     return [("W", period, address, data) for address in range(16)]
 
@@ -62,14 +75,19 @@ BENCHES = {
     # 0 over 1 and 1 over 0 into cells written before at the same corner
     "write": [("W", 10, 3, 0xFFFF), ("W", 10, 3, 0x0000), ("W", 10, 3, 0xFFFF),
               ("I", 10, 0, 0), ("R", 10, 3, 0), ("I", 10, 0, 0)],
-    # each background, Q the opposite word, then the clock stopped low and high
-    "standby": (background(10, 0x0000) + [("W", 10, 0, 0xFFFF), ("R", 10, 0, 0),
-                                          ("L", 300, 0, 0), ("H", 300, 0, 0)]
-                + background(10, 0xFFFF) + [("W", 10, 0, 0x0000), ("R", 10, 0, 0),
-                                            ("L", 300, 0, 0), ("H", 300, 0, 0)]),
+    # Q at the opposite word, each background, then the clock stopped low and high
+    "standby": ([("W", 10, 0, 0xFFFF), ("R", 10, 0, 0)] + background(10, 0x0000)
+                + [("L", STOPPED_LOW_NS, 0, 0), ("H", STOPPED_HIGH_NS, 0, 0), ("R", 10, 0, 0)]
+                + background(10, 0xFFFF)
+                + [("L", STOPPED_LOW_NS, 0, 0), ("H", STOPPED_HIGH_NS, 0, 0)]),
     # 50 MHz alternating write and read of complementary words
     "power": (background(10, 0x0000)
-              + [("W", 20, 0, 0xFFFF), ("R", 20, 0, 0), ("W", 20, 0, 0x0000), ("R", 20, 0, 0)] * 3),
+              + [("W", 20, 0, 0xFFFF), ("R", 20, 0, 0), ("W", 20, 0, 0x0000), ("R", 20, 0, 0)] * 2),
+    # Q held through a blocked write and a write, B kept through the blocked write
+    "qhold": [("W", 10, HOLD_A, HOLD_VALUE), ("W", 10, HOLD_B, HOLD_VALUE ^ 0xFFFF),
+              ("R", 10, HOLD_B, 0), ("R", 10, HOLD_A, 0),
+              ("B", 10, HOLD_B, HOLD_VALUE), ("W", 10, HOLD_C, HOLD_VALUE ^ 0xFFFF),
+              ("R", 10, HOLD_B, 0)],
 }
 
 

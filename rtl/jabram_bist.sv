@@ -55,9 +55,10 @@ module jabram_bist (
     // -------------------------------------------------------------------------
 
     // A read launched on one falling edge is clocked into the macro on the next
-    // rising edge, and its Q is sampled on the rising edge after that. Q is
-    // held until the next read, so the sample sees the full access plus half a
-    // period of setup. The compare then lands on the following falling edge.
+    // rising edge, and its Q is sampled on the rising edge after that, so the
+    // access may take almost a whole period. This relies on the macro holding Q
+    // until the next read, and on Q of a following read changing only after
+    // that edge. The compare lands on the falling edge after the sample.
     logic        issued_read;
     logic        issued_last;
     logic [15:0] issued_word;
@@ -108,10 +109,13 @@ module jabram_bist (
             bits_ok      <= 10'd0;
         end else begin
 
-            // access launch
+            // Access launch. ce and we are assigned outside the branch, so that
+            // an unknown launch reaches the pins in simulation instead of
+            // reading as 0.
+            ce <= launch;
+            we <= launch && !step_read;
+
             if (launch) begin
-                ce          <= 1'b1;
-                we          <= !step_read;
                 addr        <= step[3:0];
                 din         <= step_read ? 16'd0 : step_word;
                 issued_read <= step_read;
@@ -120,15 +124,13 @@ module jabram_bist (
                 step        <= step + 6'd1;
                 running     <= (step != 6'd63);
             end else begin
-                ce          <= 1'b0;
-                we          <= 1'b0;
                 addr        <= 4'd0;
                 din         <= 16'd0;
                 issued_read <= 1'b0;
                 issued_last <= 1'b0;
             end
 
-            // start, taken once a reset
+            // start, once per reset
             if (!started && start) begin
                 started <= 1'b1;
                 if (mode != MODE_DIAGONAL) begin

@@ -5,11 +5,14 @@
 `timescale 1ns/1ps
 
 // d_cosim with Icarus maps the first node of a bracketed list to the most
-// significant bit, so the deck lists the nodes in the order of the
-// concatenations below.
+// significant bit of the first port, so the deck lists the nodes in the order
+// of the concatenations below. The outputs are split in two ports because the
+// Icarus glue of d_cosim holds each port in one 32-bit word and hangs on a
+// wider one.
 module jabram_bist_cosim (
     input  logic [20:0] in_vec,
-    output logic [33:0] out_vec
+    output logic [21:0] access_vec,
+    output logic [11:0] flag_vec
 );
 
     logic        ce;
@@ -35,6 +38,7 @@ module jabram_bist_cosim (
         .bits_ok (bits_ok)
     );
 
-    assign out_vec = {ce, we, addr, din, done, fail, bits_ok};
+    assign access_vec = {ce, we, addr, din};
+    assign flag_vec   = {done, fail, bits_ok};
 
 endmodule

@@ -4,10 +4,9 @@
 # ==============================================================================
 """Hold static noise margin of one bitcell by the rotated-axis butterfly.
 
-Run as a command bench. The bitcell is read from $SIGNOFF_NETLIST, the gates of
-its two inverters are cut from the storage nodes, and both transfer curves are
-swept in one deck under $SIGNOFF_HEADER, so the mismatch sample is the one that
-the header selects. Prints snm_mv.
+The gates of the cell's two inverters are cut from the storage nodes and both
+transfer curves are swept in one deck under $SIGNOFF_HEADER, so the mismatch
+sample is the one that the header selects. Prints snm_mv.
 """
 
 import os
@@ -20,6 +19,7 @@ import numpy as np
 
 CELL = "bitcell"
 STEP_V = 0.002
+SUPPLY_PORT = re.compile(r"v(dd|ss|pwr|gnd|pb|nb)", re.I)
 
 # ------------------------------------------------------------------------------
 # Netlist handling
@@ -28,13 +28,13 @@ STEP_V = 0.002
 
 def subckt(text, name):
     """Ports and body lines of one .subckt, continuation lines joined."""
-    lines = text.replace("\r", "").split("\n")
     joined = []
-    for line in lines:
+    for line in text.replace("\r", "").split("\n"):
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line.strip())
+
     start = None
     for index, line in enumerate(joined):
         words = line.split()
@@ -43,6 +43,7 @@ def subckt(text, name):
             break
     if start is None:
         raise ValueError(f"no .subckt {name} in the netlist")
+
     ports = [word for word in joined[start].split()[2:] if "=" not in word]
     body = []
     for line in joined[start + 1:]:
@@ -54,10 +55,9 @@ def subckt(text, name):
     raise ValueError(f".subckt {name} has no .ends")
 
 
-def _device(line):
+def device(line):
     """(name, drain, gate, source, bulk, rest) of a MOS line, else None."""
-    code = re.sub(r"\s+\$.*", "", line)
-    words = code.split()
+    words = re.sub(r"\s+\$.*", "", line).split()
     if len(words) < 6 or words[0][0].lower() not in "xm":
         return None
     if not re.search(r"[np]fet", words[5], re.I):
@@ -65,10 +65,10 @@ def _device(line):
     return words[0], *words[1:5], words[5:]
 
 
-def _find(nodes, name):
-    for node in nodes:
-        if node.lower() == name.lower():
-            return node
+def node(nodes, name):
+    for candidate in nodes:
+        if candidate.lower() == name.lower():
+            return candidate
     raise ValueError(f"the cell has no node {name}")
 
 
@@ -76,28 +76,33 @@ def open_loop(text, name=CELL):
     """The cell as .subckt NAME_open with each inverter gate on its own port.
 
     Ports are the cell's, then DRIVE_Q (gate of the inverter that drives Q),
-    DRIVE_QB, Q and QB. The read driver keeps its gate on QB as a load.
+    DRIVE_QB, Q and QB. Every other device keeps its gate, so the read driver
+    still hangs on QB.
     """
     ports, body = subckt(text, name)
-    nodes = {word for line in body if (device := _device(line)) for word in device[1:5]}
-    q, qb = _find(nodes, "Q"), _find(nodes, "QB")
-    supplies = {port.lower() for port in ports if re.fullmatch(r"v(dd|ss|pwr|gnd|pb|nb)", port, re.I)}
+    nodes = {word for line in body if (mos := device(line)) for word in mos[1:5]}
+    q, qb = node(nodes, "Q"), node(nodes, "QB")
+    supplies = {port.lower() for port in ports if SUPPLY_PORT.fullmatch(port)}
+
     found = {("Q", "p"): 0, ("Q", "n"): 0, ("QB", "p"): 0, ("QB", "n"): 0}
     lines = []
     for line in body:
-        device = _device(line)
-        if device is None:
+        mos = device(line)
+        if mos is None:
             lines.append(line)
             continue
-        label, drain, gate, source, bulk, rest = device
+        label, drain, gate, source, bulk, rest = mos
         kind = "p" if re.search("pfet", rest[0], re.I) else "n"
-        for output, input_, port in ((q, qb, "DRIVE_Q"), (qb, q, "DRIVE_QB")):
+        for output, driven_by, port, side in ((q, qb, "DRIVE_Q", "Q"), (qb, q, "DRIVE_QB", "QB")):
             ends = {drain.lower(), source.lower()}
-            if gate.lower() == input_.lower() and output.lower() in ends and (ends - {output.lower()}) <= supplies:
-                found[("Q" if output == q else "QB", kind)] += 1
+            if (gate.lower() == driven_by.lower() and output.lower() in ends
+                    and ends - {output.lower()} <= supplies):
+                found[(side, kind)] += 1
                 gate = port
+                break
         lines.append(" ".join([label, drain, gate, source, bulk, *rest]))
-    missing = [f"{kind}fet driving {node}" for (node, kind), count in found.items() if count == 0]
+
+    missing = [f"{kind}fet driving {side}" for (side, kind), count in found.items() if count == 0]
     if missing:
         raise ValueError("no " + ", ".join(missing) + " in the cell")
     head = f".subckt {name}_open {' '.join(ports)} DRIVE_Q DRIVE_QB {q} {qb}"
@@ -109,12 +114,13 @@ def open_loop(text, name=CELL):
 # ------------------------------------------------------------------------------
 
 
-def butterfly_snm(sweep, q, qb):
-    """Smaller-lobe square side in volts, by the rotated-axis method.
+def butterfly_lobes(sweep, q, qb):
+    """Square sides in volts of the two butterfly lobes, by rotated axes.
 
     sweep drives both inverter gates, q is the output of the inverter that
-    drives Q and qb that of the inverter that drives QB. A monostable pair
-    gives zero or less.
+    drives Q and qb that of the inverter that drives QB. The first lobe is the
+    state Q low, QB high, the second Q high, QB low. A lobe that the curves
+    do not close comes out zero.
     """
     sweep, q, qb = (np.asarray(values, dtype=float) for values in (sweep, q, qb))
     if not (sweep.ndim == 1 and sweep.shape == q.shape == qb.shape and sweep.size >= 20):
@@ -128,16 +134,39 @@ def butterfly_snm(sweep, q, qb):
         if np.any(np.diff(curve) > 1e-3 * span) or curve[0] - curve[-1] < 0.5 * span:
             raise ValueError(f"the curve of the inverter driving {label} does not invert")
 
-    # curve of QB against Q, and curve of Q against QB, in rotated axes
+    # both curves in the (Q, QB) plane, turned by 45 degrees
     root2 = np.sqrt(2.0)
     u_first, w_first = (sweep - qb) / root2, (sweep + qb) / root2
     u_second, w_second = (q - sweep) / root2, (q + sweep) / root2
     u_second, w_second = u_second[::-1], w_second[::-1]
+    if np.any(np.diff(u_first) <= 0) or np.any(np.diff(u_second) <= 0):
+        raise ValueError("a transfer curve folds back in the rotated axes")
 
     low, high = max(u_first[0], u_second[0]), min(u_first[-1], u_second[-1])
     grid = np.linspace(low, high, 4 * sweep.size)
     difference = np.interp(grid, u_first, w_first) - np.interp(grid, u_second, w_second)
-    return min(difference.max(), (-difference).max()) / root2
+    return (closed_lobe(difference, 1e-6 * span) / root2,
+            closed_lobe(-difference, 1e-6 * span) / root2)
+
+
+def closed_lobe(difference, tolerance):
+    """Largest positive excursion that the curves close on both sides.
+
+    Curves that stop short of the rails leave open slivers at the ends of the
+    rotated axis, which a monostable pair would otherwise report as a lobe.
+    """
+    sign = np.where(difference > tolerance, 1, np.where(difference < -tolerance, -1, 0))
+    edges = np.flatnonzero(np.diff(sign)) + 1
+    largest = 0.0
+    for start, stop in zip(np.r_[0, edges], np.r_[edges, sign.size]):
+        if sign[start] == 1 and start > 0 and stop < sign.size:
+            largest = max(largest, difference[start:stop].max())
+    return largest
+
+
+def butterfly_snm(sweep, q, qb):
+    """Side of the smaller lobe's square in volts."""
+    return min(butterfly_lobes(sweep, q, qb))
 
 
 # ------------------------------------------------------------------------------
@@ -154,13 +183,17 @@ def header_vdd(header):
 
 def deck(header_path, netlist_path, opened, vdd, data_path):
     points = int(round(vdd / STEP_V))
-    return f"""* hold noise margin, loop broken
+    # Bitlines restored high and word lines low, as in standby, so that the
+    # pass gates leak into the low node as they do in the array.
+    return f"""jabram hold noise margin, loop broken
 .include "{header_path}"
 .include "{netlist_path}"
 {opened}
-vsupply  vdd   0  {vdd}
-vsweep   drive 0  0
+vsupply  vdd        0      {vdd}
+vsweep   drive_src  0      0
+rsweep   drive_src  drive  1k
 xcell    vdd vdd vdd 0 0 vdd vdd 0 drive drive q qb {CELL}_open
+
 .control
 set num_threads=1
 dc vsweep 0 {vdd} {vdd / points}
@@ -170,20 +203,23 @@ wrdata {data_path} v(q) v(qb)
 """
 
 
-def read_sweep(path):
+def read_sweep(path, vdd):
     """(sweep, q, qb) from ngspice wrdata columns: sweep q sweep qb."""
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[1] != 4 or table.shape[0] < 20:
-        raise ValueError(f"{path} is not a four-column sweep")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path} does not parse: {error}") from None
+    points = int(round(vdd / STEP_V)) + 1
+    if table.shape[1] != 4 or table.shape[0] != points:
+        raise ValueError(f"{path} is not a four-column sweep of {points} points")
     if not np.allclose(table[:, 0], table[:, 2]):
         raise ValueError(f"{path} has two different sweeps")
+    if abs(table[0, 0]) > 1e-9 or abs(table[-1, 0] - vdd) > 1e-6:
+        raise ValueError(f"{path} does not sweep from 0 to {vdd} V")
     return table[:, 0], table[:, 1], table[:, 3]
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header_path = Path(os.environ["SIGNOFF_HEADER"])
-    netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+def simulate(folder, header_path, netlist_path):
     vdd = header_vdd(header_path.read_text())
     opened = open_loop(netlist_path.read_text())
 
@@ -191,14 +227,27 @@ def main():
     data_path.unlink(missing_ok=True)
     deck_path = folder / "hold.sp"
     deck_path.write_text(deck(header_path, netlist_path, opened, vdd, data_path))
-    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, capture_output=True, text=True)
-    (folder / "hold.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:|Fatal)", done.stdout + done.stderr):
-        raise SystemExit(f"ngspice failed on {deck_path}, see hold.log")
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
+                          capture_output=True, text=True, timeout=60)
+    log = done.stdout + done.stderr
+    (folder / "hold.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)|aborted|failed", log):
+        raise RuntimeError(f"ngspice failed on {deck_path}, see hold.log")
+    return read_sweep(data_path, vdd)
 
-    snm = butterfly_snm(*read_sweep(data_path))
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header_path = Path(os.environ["SIGNOFF_HEADER"])
+        netlist_path = Path(os.environ["SIGNOFF_NETLIST"])
+        snm = butterfly_snm(*simulate(folder, header_path, netlist_path))
+    except KeyError as error:
+        raise SystemExit(f"hold_snm: {error.args[0]} is not set") from None
+    except (OSError, ValueError, RuntimeError, subprocess.SubprocessError) as error:
+        raise SystemExit(f"hold_snm: {error}") from None
     print(f"snm_mv = {snm * 1e3:.2f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -37,21 +37,61 @@ module jabram_bist_reset_tb;
         .bits_ok (bits_ok)
     );
 
+    // -------------------------------------------------------------------------
+    // Unknown output bits, gathered over every check
+    // -------------------------------------------------------------------------
+
     logic [33:0] outputs;
+    logic [33:0] unknown_mask = '0;
     int          unknown_bits;
 
     assign outputs = {ce, we, addr, din, done, fail, bits_ok};
 
-    // The synchronous reset needs one falling edge, and two are given
+    task automatic check_outputs(input string phase);
+        logic [33:0] unknown;
+        for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
+            unknown[bit_index] = outputs[bit_index] !== 1'b0
+                                 && outputs[bit_index] !== 1'b1;
+        if (unknown != '0)
+            $display("%0s at %0t ns: outputs %b", phase, $time, outputs);
+        unknown_mask = unknown_mask | unknown;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Sequence
+    // -------------------------------------------------------------------------
+
+    // Outputs are checked 1 ns after each falling edge, where every register
+    // of the controller has settled, and inputs change only then. Q stays
+    // unknown throughout, so the diagonal run also shows that an unknown Q
+    // only counts as wrong and never spreads into bits_ok or the flags.
     initial begin
         repeat (2) @(negedge clk);
         #1;
+        check_outputs("reset");
+
+        rst_n = 1'b1;
+        start = 1'b0;
+        repeat (3) begin
+            @(negedge clk);
+            #1;
+            check_outputs("idle");
+        end
+
+        start = 1'b1;
+        mode  = 2'd0;
+        repeat (70) begin
+            @(negedge clk);
+            #1;
+            check_outputs("diagonal");
+        end
+
         unknown_bits = 0;
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
-            if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
+            if (unknown_mask[bit_index])
                 unknown_bits++;
 
-        $display("outputs = %b", outputs);
+        $display("diagonal run: done %b, fail %b, bits_ok %0d", done, fail, bits_ok);
         $display("unknown_bits = %0d", unknown_bits);
         if (unknown_bits != 0) begin
             $display("jabram_bist_reset_tb: FAIL");
