@@ -21,10 +21,13 @@ vdd vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+.options klu
 .tran 20p 240n 0 100p
 
 .control
 set num_threads=1
+* XSPICE devices make ngspice drop trtol to 1; this restores the default.
+set xtrtol=7
 save clk vdd xdut.olat
 let bit = 0
 while bit lt 16

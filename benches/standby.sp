@@ -29,6 +29,11 @@ save vdd#branch vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 +    xdut.xcolumn4.xcell11.q xdut.xcolumn4.xcell11.qb xdut.xcolumn5.xcell10.q xdut.xcolumn5.xcell10.qb xdut.xcolumn6.xcell9.q xdut.xcolumn6.xcell9.qb xdut.xcolumn7.xcell8.q xdut.xcolumn7.xcell8.qb
 +    xdut.xcolumn8.xcell7.q xdut.xcolumn8.xcell7.qb xdut.xcolumn9.xcell6.q xdut.xcolumn9.xcell6.qb xdut.xcolumn10.xcell5.q xdut.xcolumn10.xcell5.qb xdut.xcolumn11.xcell4.q xdut.xcolumn11.xcell4.qb
 +    xdut.xcolumn12.xcell3.q xdut.xcolumn12.xcell3.qb xdut.xcolumn13.xcell2.q xdut.xcolumn13.xcell2.qb xdut.xcolumn14.xcell1.q xdut.xcolumn14.xcell1.qb xdut.xcolumn15.xcell0.q xdut.xcolumn15.xcell0.qb
+let bit = 0
+while bit lt 16
+  save xdut.xcolumn{$&bit}.rbl xdut.xcolumn{$&bit}.wbl xdut.xcolumn{$&bit}.wblb
+  let bit = bit + 1
+end
 run
 let idd = -vdd#branch
 let vfull = v(vdd)[length(v(vdd)) - 1]
@@ -40,6 +45,7 @@ compose starts values 250n 345n 610n 705n
 let means = vector(4)
 let halves = vector(4)
 let held = 1
+let lines = 1
 
 * mean current and background of each window
 * A failed meas keeps its old value, so each is preset to a value that fails.
@@ -56,7 +62,7 @@ while window lt 4
   let halves[window] = 100 * abs(first - second) / abs(means[window])
   let ones = (window gt 1)
 
-  * diagonal and anti-diagonal cells, and Q at the opposite word
+  * diagonal and anti-diagonal cells, Q at the opposite word, bitlines at VDD
   foreach moment begin finish
     let at = $moment
     let bit = 0
@@ -75,6 +81,13 @@ while window lt 4
       let vpin = vfull / 2
       meas tran vpin find v(q$&bit) at=$&at
       let held = held * ((ones * (vpin lt low)) + ((1 - ones) * (vpin gt high)))
+      let vrbl = vfull / 2
+      let vwbl = vfull / 2
+      let vwblb = vfull / 2
+      meas tran vrbl find v(xdut.xcolumn{$&bit}.rbl) at=$&at
+      meas tran vwbl find v(xdut.xcolumn{$&bit}.wbl) at=$&at
+      meas tran vwblb find v(xdut.xcolumn{$&bit}.wblb) at=$&at
+      let lines = lines * (vrbl gt high) * (vwbl gt high) * (vwblb gt high)
       let bit = bit + 1
     end
   end
@@ -86,16 +99,17 @@ let idd_low_zeros_ua = means[0] * 1e6
 let idd_high_zeros_ua = means[1] * 1e6
 let idd_low_ones_ua = means[2] * 1e6
 let idd_high_ones_ua = means[3] * 1e6
-let halves_pct = max(halves)
+let halves_pct = vecmax(halves)
 let background_held = held
+let bitlines_held = lines
 print idd_low_zeros_ua idd_high_zeros_ua idd_low_ones_ua idd_high_ones_ua
-print halves_pct background_held
+print halves_pct background_held bitlines_held
 
 * idd_ua only for a valid measurement
 * The row fails on a missing figure, so a window whose halves disagree or
 * whose background did not hold withholds the figure instead of passing it.
 if (held eq 1) and (halves_pct le 5)
-  let idd_ua = max(means) * 1e6
+  let idd_ua = vecmax(means) * 1e6
   print idd_ua
 else
   echo standby: idd_ua withheld, background not held or window halves apart

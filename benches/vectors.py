@@ -53,11 +53,12 @@ def expand(operations):
     return rows, rises
 
 
-# A stopped clock gives 50 ns for the last edge to settle and a 40 ns window;
-# the clock rises 5 ns into a high stop and the window ends 5 ns early.
+# A low stop leaves 50 ns for the last edge to settle and then a 40 ns window.
+# A high stop raises the clock after 5 ns and ends 5 ns after its window.
 STOPPED_LOW_NS = 90.0
 STOPPED_HIGH_NS = 100.0
 
+# qhold words and value
 HOLD_A = 3
 HOLD_B = 12
 HOLD_C = 6

@@ -37,3 +37,11 @@ lowers the truncation-error tolerance trtol from 7 to 1 and overrides an
 explicit ``.options trtol``. The decks set the control variable
 ``xtrtol=7``, which ngspice honours for such decks, to restore the usual
 tolerance. Its effect on the run time was not measured on its own.
+
+2.2 The standby bench printed no current
+----------------------------------------
+
+The first standby run at ff measured all four windows (12.0 uA to 12.8 uA)
+and then stopped on ``max(halves)``. The ngspice control language has no
+``max`` of a vector, so neither ``halves_pct`` nor ``idd_ua`` was printed and
+the row was not measured. The bench now uses ``vecmax``.

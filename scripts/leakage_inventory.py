@@ -293,21 +293,42 @@ def standby(background, q_word, address=0, data=0, words=16, bits=16):
     return driven, seeds
 
 
-def report(full, stacks, title):
-    lines = [title, ""]
-    lines.append(f"{'block':<16} {'device':<6} {'l (um)':>7} {'width (um)':>11} {'current (nA)':>13}")
-    total = 0.0
+BLOCK_NAMES = {
+    "bitcell": "cells",
+    "row_decoder": "decoder",
+    "control": "control",
+    "input latch": "input latches",
+    "output latch": "output latches",
+    "write_driver": "write drivers",
+    "precharge": "precharge",
+    "sense": "sense",
+}
+
+
+def rows(full, stacks):
+    """Table rows (block, device, length, width, current in nA), then the total."""
+    table = []
     for (block, kind, length), (width, current) in sorted(full.items()):
-        lines.append(f"{block:<16} {kind + 'fet':<6} {length:>7g} {width:>11.2f} {current:>13.1f}")
-        total += current
-    lines.append("")
-    lines.append(f"{'stacks, bound':<32} {'current (nA)':>13}")
+        table.append((BLOCK_NAMES.get(block, block), f"{kind}fet_01v8", f"{length:g}", f"{width:.2f}", current))
     for block, current in sorted(stacks.items()):
-        lines.append(f"{block:<32} {current:>13.1f}")
-        total += current
-    lines.append("")
-    lines.append(f"total_ua = {total * 1e-3:.2f}")
-    return "\n".join(lines)
+        table.append((BLOCK_NAMES.get(block, block), "stacks", "", "", current))
+    return table, sum(row[4] for row in table)
+
+
+def report(full, stacks, title, rst=False):
+    table, total = rows(full, stacks)
+    heading = ("Block", "Device", "L (um)", "Width (um)", "Current (nA)")
+    lines = [(*row[:4], f"{row[4]:.1f}") for row in table]
+    lines.append(("total", "", "", "", f"{total:.1f}"))
+    sizes = [max(len(line[column]) for line in [heading, *lines]) for column in range(5)]
+    if rst:
+        rule = "  ".join("=" * size for size in sizes)
+        body = [rule, "  ".join(text.ljust(size) for text, size in zip(heading, sizes)), rule]
+        body += ["  ".join(text.ljust(size) for text, size in zip(line, sizes)).rstrip() for line in lines]
+        return "\n".join(body + [rule])
+    body = [title, ""]
+    body += ["  ".join(text.ljust(size) for text, size in zip(line, sizes)).rstrip() for line in [heading, *lines]]
+    return "\n".join(body + ["", f"total_ua = {total * 1e-3:.2f}"])
 
 
 def main(argv=None):
@@ -315,6 +336,7 @@ def main(argv=None):
     parser.add_argument("figures", type=Path, help="log of the offcurrent bench")
     parser.add_argument("--background", type=lambda text: int(text, 0), default=0x0000)
     parser.add_argument("--q", type=lambda text: int(text, 0), default=0xFFFF)
+    parser.add_argument("--rst", action="store_true", help="print the table for the document")
     arguments = parser.parse_args(argv)
     try:
         figures = read_figures(arguments.figures.read_text())
@@ -323,7 +345,8 @@ def main(argv=None):
         full, stacks = inventory(devices, solve(devices, wires, driven, seeds), figures)
     except (OSError, ValueError) as error:
         raise SystemExit(f"leakage_inventory: {error}") from None
-    print(report(full, stacks, f"background 0x{arguments.background:04X}, Q 0x{arguments.q:04X}"))
+    title = f"background 0x{arguments.background:04X}, Q 0x{arguments.q:04X}"
+    print(report(full, stacks, title, arguments.rst))
 
 
 if __name__ == "__main__":

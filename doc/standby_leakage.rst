@@ -1,0 +1,110 @@
+.. =============================================================================
+.. standby_leakage.rst  standby leakage of jabram by device width and state
+.. =============================================================================
+
+==============================
+jabram standby leakage budget
+==============================
+
+1. Off current per um
+=====================
+
+Standby at fast, 1.95 V, 125 C is set by the devices that are off with the
+full supply across them, so the budget counts off width, not blocks. The
+offcurrent bench measures the drain current of one device with its gate on
+its source and 1.95 V across it, at every width and length used in the
+macro. The table gives a few of its figures (offcurrent bench, ff, kit
+models).
+
+=========  ======  ======  ==============
+Device     W (um)  L (um)  Ioff (nA/um)
+=========  ======  ======  ==============
+nfet_01v8  0.42    0.15    0.19
+nfet_01v8  1       0.15    0.21
+nfet_01v8  4       0.15    0.44
+nfet_01v8  1       0.18    0.028
+pfet_01v8  0.42    0.15    35.9
+pfet_01v8  1       0.15    195
+pfet_01v8  8       0.15    173
+pfet_01v8  0.42    0.18    8.1
+pfet_01v8  1       0.18    12.0
+pfet_01v8  4       0.18    1.1
+pfet_01v8  40      0.18    1.08
+pfet_01v8  0.42    4       0.023
+=========  ======  ======  ==============
+
+The pfet_01v8 at the minimum length of 0.15 um leaks between 36 nA/um and
+195 nA/um, far above the nfet_01v8 and above the pfet at 0.18 um, and the
+figures move with width because the kit's models are binned. Every PMOS that
+is off in standby and off the access path is therefore 0.18 um long or
+longer, and the minimum length is kept only where an access needs it: the cell
+pull-ups, the sense inverters and the write-bitline restore.
+
+2. Inventory
+============
+
+``scripts/leakage_inventory.py`` flattens the netlists, sets the standby
+inputs (CLK and CE low) and the stored states, and gives every node a level
+or marks it floating. A device that is off between VDD and VSS is counted at
+its full off current. Off devices around a floating node form a stack, and
+such a stack is bounded by the weaker of its two sides at full VDD. The table
+below was typed out by that script from the log of the offcurrent bench at
+ff, for a background of 0x0000 and Q at 0xFFFF, the worst of the four
+combinations (16.65 uA, against 16.54 uA for the other two).
+
+==============  =========  ======  ==========  ============
+Block           Device     L (um)  Width (um)  Current (nA)
+==============  =========  ======  ==========  ============
+cells           nfet_01v8  0.15    271.36      49.2
+cells           pfet_01v8  0.15    107.52      3863.3
+control         nfet_01v8  0.15    18.28       4.1
+control         pfet_01v8  0.18    69.00       84.0
+input latches   nfet_01v8  0.15    14.08       2.4
+input latches   pfet_01v8  0.18    66.00       187.5
+output latches  nfet_01v8  0.15    24.00       6.0
+output latches  pfet_01v8  0.18    22.72       246.3
+decoder         nfet_01v8  0.15    230.04      14.2
+decoder         pfet_01v8  0.18    16.00       101.9
+sense           pfet_01v8  0.15    32.00       5666.0
+write drivers   nfet_01v8  0.15    70.72       18.7
+write drivers   pfet_01v8  0.15    16.00       3125.0
+control         stacks                         6.6
+input latches   stacks                         1.8
+decoder         stacks                         151.2
+write drivers   stacks                         3125.0
+total                                          16653.2
+==============  =========  ======  ==========  ============
+
+The cell pull-ups (3.9 uA), the sense inverter PMOS (5.7 uA) and the
+write-bitline restore (3.1 uA, and the same bound again for its stacks) are
+the main terms. The stack bounds are upper limits, so the inventory lies
+above the simulated figure.
+
+3. Simulated standby current
+============================
+
+The standby bench ramps the supply, writes a background with real cycles,
+reads the opposite word so that every Q holds the opposite value, and stops
+the clock first low and then high with CE low. Each 40 ns window starts 50 ns
+after the last edge. The table gives the result (standby bench, ff,
+schematic).
+
+==============  ==========  ===========
+Background      Clock stop  IDD (uA)
+==============  ==========  ===========
+0x0000          low         12.00
+0x0000          high        12.81
+0xFFFF          low         11.88
+0xFFFF          high        12.72
+==============  ==========  ===========
+
+The two halves of every window agree within 0.52%, and every measured cell
+and Q held its value. The clock stopped high draws 0.8 uA more than stopped
+low, and that difference was not broken down by device. The word-line header
+is switched by RDEN and WREN, and the precharge and restore gates take the
+latched CE, so with CE low and the clock high the word lines stay low and
+every bitline stays held at VDD. The bench checks the measured cells, Q, and
+the RBL, WBL and WBLB of every column at the start and end of each window,
+and all of them held.
+The worst figure of 12.81 uA is below the specification's 25 uA with 12 uA
+to spare.

@@ -50,11 +50,35 @@ The macro has the ports below. Every input is a static CMOS gate and every outpu
 
 Inputs must be set up 1 ns before the rising edge of CLK and held until its falling edge. Q is valid from the access time until the next read, and is held through write and idle cycles. With CE low, or with the clock stopped low, the word lines stay low, RFOOT stays high and every bitline is held at VDD.
 
+The march self-test controller `jabram_bist` drives the macro in the pattern bench through d_cosim. It launches each access on the falling edge of CLK, so the inputs are set up half a period before the rising edge that starts the access, and it samples Q on the rising edge after that access, while the macro still holds Q. Its diagonal mode writes word i with only bit i set, reads all 16 words, writes the inverse background, reads again, and counts the correct bits into `bits_ok` (512 when all are right, an unknown bit counting as wrong). The March C- mode with a sliding diagonal is reserved and not built yet.
+
 ## 3. Results
 
 The table gives each figure with the run that made it: bench, corner and netlist. All figures come from the schematic with estimated wire loads; the column is not drawn yet, so no figure is extracted. The full list of open rows is `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Bench | Corner | Netlist |
+|---|---|---|---|---|---|
+| pattern_typical | 512 bits | at least 512 | pattern | tt | schematic |
+| pattern | 512 bits at each corner | at least 512, extracted column | pattern | tt ss ff sf fs | schematic |
+| read_access | 2.17 ns | at most 5, extracted | access | ss | schematic |
+| hold_margin | 523 mV, worst of 40 | at least 250 | hold | ff and ss at 1.5 V, 125 C | schematic |
+| rbl_margin | 1091 mV | at least 150, extracted | leak | ff | schematic |
+| write_time | 0.82 ns | at most 2, extracted | write | ss | schematic |
+| standby_current | 12.8 uA | at most 25 | standby | ff | schematic |
+| supply_current | 0.127 mA | at most 0.4 | power | tt | schematic |
+| reset_unknown | 0 bits | at most 0 | reset | none (Icarus) | RTL |
+| access_typical (stretch) | 1.16 ns | at most 3 | access | tt | schematic |
+| pattern_low_supply (stretch) | 512 bits | at least 512 | pattern | tt at 1.35 V | schematic |
+| q_hold | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | schematic |
+| ce_blocks_write | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | schematic |
+| write_readback | 16 bits at each corner | at least 16 | write | tt ss ff sf fs | schematic |
+| write_margin | 498 mV, worst of 40 | at least 0 | wmargin | sf | schematic |
+| write_margin_spread | 0.082 | at most 0.222 | wmargin | sf, 40 samples | schematic |
+| standby_bitlines | 1 (every RBL, WBL and WBLB at VDD) | at least 1 | standby | ff | schematic |
+
+The rows model_access, march_failures, march_reads, setup_slack, hold_slack and route_violations are not measured yet, because the macro model, the March C- bench and the controller's flow are not built. The rows that the specification gives on the extracted column (pattern, read_access, rbl_margin, write_time) are met on the schematic only, and column_area waits for the drawn column.
+
+The worst unaddressed word line in the pattern bench rose by 6.0 mV (ff). The hold margin ranged from 523 mV to 579 mV at ff and from 572 mV to 625 mV at ss. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um), and the standby leakage inventory is in `doc/standby_leakage.rst`.
 
 ## 4. Use
 
