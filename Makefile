@@ -52,15 +52,13 @@ netlist:
 	$(PYTHON) benches/vectors.py
 	$(PYTHON) benches/leak_vectors.py
 
-# column.py writes only beside itself, so a copy of it is run in the build
-# folder. Every committed vector file that a vector script claims must come back.
+# Every committed vector file that a vector script claims must come back.
 check-generated:
 	rm -rf $(GENERATED)
 	mkdir -p $(GENERATED)/cells $(GENERATED)/netlist $(GENERATED)/vectors
 	$(PYTHON) cells/row_decoder.py $(GENERATED)/cells/row_decoder.spice
 	$(PYTHON) netlist/jabram.py $(GENERATED)/netlist/jabram.spice
-	cp netlist/column.py $(GENERATED)/netlist/column.py
-	$(PYTHON) $(GENERATED)/netlist/column.py
+	$(PYTHON) netlist/column.py $(GENERATED)/netlist/column.spice
 	$(PYTHON) benches/vectors.py $(GENERATED)/vectors
 	$(PYTHON) benches/leak_vectors.py $(GENERATED)/vectors
 	diff -u cells/row_decoder.spice $(GENERATED)/cells/row_decoder.spice

@@ -37,6 +37,7 @@ while read lt 2
   let bit = 0
   while bit lt 16
     let tq = 1
+    let vend = half
     meas tran tq when v(q$&bit)=$&half cross=last from=$&edge to=$&stop
     meas tran vend find v(q$&bit) at=$&stop
     let late = tq - tclk

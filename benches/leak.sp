@@ -8,7 +8,9 @@ jabram read-bitline margin after a 20 ns read phase, 15 leaking neighbours
 * taken at its lowest between the rising edge and the close of the output
 * latch. Row 1 is read next, and the trip of each sense inverter is RBL at the
 * moment its output crosses VDD/2. Taken on a falling RBL, that trip lies below
-* the static one by the bitline slope times the inverter delay.
+* the static one by the bitline slope times the inverter delay, so a copy of
+* the sense cell under a slow ramp gives the static trip as well, and the
+* margin is taken to the higher of the two.
 
 * ------------------------------------------------------------------------------
 * Supply, pin vectors and pin loads
@@ -17,6 +19,14 @@ vdd vdd 0 {vdd}
 .model stimulus d_source(input_file="$ROOT/benches/leak.vec")
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/benches/pins.spice
+
+* ------------------------------------------------------------------------------
+* Static trip, a copy of the sense cell with an output latch as load
+* ------------------------------------------------------------------------------
+* 8 mV/ns against an inverter delay under 0.1 ns leaves the trip within 1 mV.
+vramp     rbl_ramp  0  pwl(0 {vdd} 240n 0)
+xramp     rbl_ramp  so_ramp  vdd 0  sense
+xramp_q   so_ramp   vdd 0  q_ramp  vdd 0  latch
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -28,7 +38,7 @@ vdd vdd 0 {vdd}
 set num_threads=1
 * XSPICE devices make ngspice drop trtol to 1; this restores the default.
 set xtrtol=7
-save clk vdd xdut.olat
+save clk vdd xdut.olat rbl_ramp so_ramp
 let bit = 0
 while bit lt 16
   save xdut.xcolumn{$&bit}.rbl xdut.so{$&bit}
@@ -59,6 +69,10 @@ meas tran t_trip  when v(clk)=$&half rise=1 from=224n to=227n
 let t_check = t_long - 0.5n
 let t_trip_check = t_trip - 0.5n
 let t_trip_end = t_trip + 4.5n
+let t_ramp = 0
+meas tran t_ramp when v(so_ramp)=$&half rise=1
+let trip_static = supply
+meas tran trip_static find v(rbl_ramp) at=$&t_ramp
 
 * ------------------------------------------------------------------------------
 * Stored data at the rails before the measured edges
@@ -81,9 +95,6 @@ while bit lt 16
   let wrong = wrong + (q_trip gt low) + (qb_trip lt high)
   let bit = bit + 1
 end
-if wrong gt 0
-  echo "Error: a cell of the measured rows is not at its rails before the edge"
-end
 
 * ------------------------------------------------------------------------------
 * Bitline at the end of the phase and sense trip, every column
@@ -101,6 +112,7 @@ while bit lt 16
   meas tran rbl_end   min  v(xdut.xcolumn{$&bit}.rbl) from=$&t_long to=$&t_close
   meas tran t_so when v(xdut.so{$&bit})=$&half rise=1 from=$&t_trip to=$&t_trip_end
   meas tran trip find v(xdut.xcolumn{$&bit}.rbl) at=$&t_so
+  let trip = trip + (trip_static - trip) * (trip_static gt trip)
   let margin = margin + (rbl_end - trip - margin) * (rbl_end - trip lt margin)
   let droop = droop + (rbl_start - rbl_end - droop) * (rbl_start - rbl_end gt droop)
   let trip_worst = trip_worst + (trip - trip_worst) * (trip gt trip_worst)
@@ -111,6 +123,16 @@ let margin_mv = margin * 1e3
 let rbl_droop_mv = droop * 1e3
 let trip_mv = trip_worst * 1e3
 let phase_ns = (t_close - t_long) * 1e9
-print margin_mv rbl_droop_mv trip_mv phase_ns
+let trip_static_mv = trip_static * 1e3
+print rbl_droop_mv trip_mv trip_static_mv phase_ns
+
+* margin_mv only for a valid measurement
+* The row fails on a missing figure, so a run whose cells were off their rails
+* withholds the figure instead of passing it.
+if wrong eq 0
+  print margin_mv
+else
+  echo leak: margin_mv withheld, a measured cell was off its rails
+end
 .endc
 .end

@@ -87,16 +87,16 @@ while bit lt 16
   meas tran vwrite find v(q$&bit) at=84.9n
   meas tran vfinal find v(q$&bit) at=91n
   let read = read + (one * (vread gt half)) + ((1 - one) * (vread lt half))
-  let held = held + (one * (vidle gt half) * (vwrite gt half)) + ((1 - one) * (vidle lt half) * (vwrite lt half))
   let kept = kept + (one * (vfinal lt half)) + ((1 - one) * (vfinal gt half))
 
-  * margin from the end of the read of A to the next read
+  * Q from the end of the read of A to the next read, glitches included
   let qmin = 0
   let qmax = vfull
   meas tran qmin min v(q$&bit) from=60n to=85n
   meas tran qmax max v(q$&bit) from=60n to=85n
   let gap = (one * (qmin - half)) + ((1 - one) * (half - qmax))
   let margin = margin + (gap - margin) * (gap lt margin)
+  let held = held + (gap gt 0) * ((one * (vidle gt high) * (vwrite gt high)) + ((1 - one) * (vidle lt low) * (vwrite lt low)))
   let bit = bit + 1
 end
 

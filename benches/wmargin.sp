@@ -156,14 +156,19 @@ while direction lt 2
   let direction = direction + 1
 end
 
-if off_rails gt 0
-  echo "Error: cell 0 not at its rails before the word line rose"
-end
-
 let write_margin_mv = write_one_mv
 if write_zero_mv lt write_one_mv
   let write_margin_mv = write_zero_mv
 end
-print write_margin_mv write_one_mv write_zero_mv
+print write_one_mv write_zero_mv
+
+* write_margin_mv only for a valid measurement
+* The row fails on a missing figure, so a run in which cell 0 was off its
+* rails before the word line rose withholds the figure instead of passing it.
+if off_rails eq 0
+  print write_margin_mv
+else
+  echo wmargin: write_margin_mv withheld, cell 0 off its rails before the word line
+end
 .endc
 .end

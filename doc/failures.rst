@@ -45,3 +45,14 @@ The first standby run at ff measured all four windows (12.0 uA to 12.8 uA)
 and then stopped on ``max(halves)``. The ngspice control language has no
 ``max`` of a vector, so neither ``halves_pct`` nor ``idd_ua`` was printed and
 the row was not measured. The bench now uses ``vecmax``.
+
+2.3 The read-bitline margin was taken to a trip that was too low
+----------------------------------------------------------------
+
+The leak bench first took the sense trip as RBL at the moment the sense
+output crossed VDD/2 during a fast read. On a falling bitline that point lags
+the static trip by the slope times the inverter delay, and at ff it gave 790
+mV to 853 mV, so the margin read 1091 mV. A copy of the sense cell with an
+output latch as load, driven by a slow ramp in the same run, trips at 1095 mV.
+The margin is now taken to the higher of the two trips, and reads 849 mV at
+ff on the schematic.

@@ -3,6 +3,7 @@
 # column.py  writes netlist/column.spice
 # ==============================================================================
 
+import sys
 from pathlib import Path
 
 ROWS = 16
@@ -54,5 +55,10 @@ def column():
     return "\n".join(lines) + "\n"
 
 
+def main(argv):
+    target = Path(argv[1]) if len(argv) > 1 else Path(__file__).with_name("column.spice")
+    target.write_text(column())
+
+
 if __name__ == "__main__":
-    Path(__file__).with_name("column.spice").write_text(column())
+    main(sys.argv)

@@ -57,6 +57,14 @@ module jabram_bist_reset_tb;
         unknown_mask = unknown_mask | unknown;
     endtask
 
+    task automatic check_cycles(input int cycles, input string phase);
+        repeat (cycles) begin
+            @(negedge clk);
+            #1;
+            check_outputs(phase);
+        end
+    endtask
+
     // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
@@ -72,19 +80,11 @@ module jabram_bist_reset_tb;
 
         rst_n = 1'b1;
         start = 1'b0;
-        repeat (3) begin
-            @(negedge clk);
-            #1;
-            check_outputs("idle");
-        end
+        check_cycles(3, "idle");
 
         start = 1'b1;
         mode  = 2'd0;
-        repeat (70) begin
-            @(negedge clk);
-            #1;
-            check_outputs("diagonal");
-        end
+        check_cycles(70, "diagonal");
 
         unknown_bits = 0;
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)

@@ -48,7 +48,7 @@ The macro has the ports below. Every input is a static CMOS gate and every outpu
 | Q | output | 16 | read data, held until the next read |
 | VDD, VSS | supply | 1 | 1.5 V to 1.95 V |
 
-Inputs must be set up 1 ns before the rising edge of CLK and held until its falling edge. Q is valid from the access time until the next read, and is held through write and idle cycles. With CE low, or with the clock stopped low, the word lines stay low, RFOOT stays high and every bitline is held at VDD.
+Inputs must be set up 1 ns before the rising edge of CLK and held until its falling edge. Q is valid from the access time until the next read, and is held through write and idle cycles. From power-up until the first read Q is undefined and can sit near mid-rail (0.69 V on one bit in the access bench at ss, schematic). With CE low, or with the clock stopped low, the word lines stay low, RFOOT stays high and every bitline is held at VDD.
 
 The march self-test controller `jabram_bist` drives the macro in the pattern bench through d_cosim. It launches each access on the falling edge of CLK, so the inputs are set up half a period before the rising edge that starts the access, and it samples Q on the rising edge after that access, while the macro still holds Q. Its diagonal mode writes word i with only bit i set, reads all 16 words, writes the inverse background, reads again, and counts the correct bits into `bits_ok` (512 when all are right, an unknown bit counting as wrong). The March C- mode with a sliding diagonal is reserved and not built yet.
 
@@ -62,7 +62,7 @@ The table gives each figure with the run that made it: bench, corner and netlist
 | pattern | 512 bits at each corner | at least 512, extracted column | pattern | tt ss ff sf fs | schematic |
 | read_access | 2.17 ns | at most 5, extracted | access | ss | schematic |
 | hold_margin | 523 mV, worst of 40 | at least 250 | hold | ff and ss at 1.5 V, 125 C | schematic |
-| rbl_margin | 1091 mV | at least 150, extracted | leak | ff | schematic |
+| rbl_margin | 849 mV (6 mV droop to a 1095 mV static trip) | at least 150, extracted | leak | ff | schematic |
 | write_time | 0.82 ns | at most 2, extracted | write | ss | schematic |
 | standby_current | 12.8 uA | at most 25 | standby | ff | schematic |
 | supply_current | 0.127 mA | at most 0.4 | power | tt | schematic |
