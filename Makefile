@@ -10,9 +10,9 @@ RTL       := rtl/jabram_bist.sv
 BENCHES   := jabram_bist_tb jabram_bist_reset_tb
 GENERATED := build/generated
 
-.PHONY: all rtl tb test netlist check-generated clean
+.PHONY: all rtl tb test netlist check-generated layout layout-png crossings clean
 
-all: rtl
+all: rtl layout
 
 # -----------------------------------------------------------------------------
 # Controller for d_cosim
@@ -68,6 +68,44 @@ check-generated:
 	        $(GENERATED)/vectors/*.vec; do \
 	    name=$$(basename $$vectors); \
 	    diff -u benches/$$name $(GENERATED)/vectors/$$name || exit 1; \
+	done
+
+# -----------------------------------------------------------------------------
+# Column layout
+# -----------------------------------------------------------------------------
+
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl
+	$(MAGIC) layout/column.tcl
+	test -s $@
+
+layout-png: build/layout/column.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/column.gds doc/column_layout.png
+
+# -----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# -----------------------------------------------------------------------------
+
+# corner:vdd:temp, each corner at the far end of a range it does not bound
+CROSSINGS        := ss:1.5:-40 ss:1.95:-40 ff:1.5:125 ss:1.5:125 sf:1.5:-40 fs:1.95:125
+CROSSING_BENCHES := access write hold readslice
+CROSSING_SAMPLES := 5
+CROSSING_JOBS    := 3
+
+crossings: rtl layout
+	mkdir -p build/crossings
+	for crossing in $(CROSSINGS); do \
+	    set -- $$(echo $$crossing | tr ':' ' '); \
+	    name=$$1_$$2_$$3; \
+	    signoff sim signoff/jabram.toml $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        --samples $(CROSSING_SAMPLES) -j $(CROSSING_JOBS) --out build/crossings/$$name \
+	        > build/crossings/$$name.log 2>&1; \
+	    signoff sim signoff/column.toml column_read --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        --out build/crossings/column_$$name > build/crossings/column_$$name.log 2>&1; \
+	    tail -n 20 build/crossings/$$name.log build/crossings/column_$$name.log; \
 	done
 
 # -----------------------------------------------------------------------------

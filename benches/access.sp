@@ -19,6 +19,7 @@ set num_threads=1
 * XSPICE devices make ngspice drop trtol to 1; this restores the default.
 set xtrtol=7
 save clk vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save xdut.rwl5_15 xdut.rwl10_15 xdut.rfoot5_15 xdut.rfoot10_15
 run
 let half = v(vdd)[0] / 2
 let low = 0.1 * v(vdd)[0]
@@ -54,5 +55,27 @@ end
 let read_ns = worst * 1e9
 let q_settled = settled
 print read_ns q_settled
+
+* far foot of the read row while its word line is high
+* The window runs between the 90% crossings of RWL at column 15, so that the
+* foot's own fall and restore at the ends of the read are left out. A missing
+* crossing keeps the whole window, where the foot starts and ends at VDD.
+let foot = 0
+let read = 0
+while read lt 3
+  let edge = 45n + 10n * read
+  let stop = edge + 8n
+  let row = 10 - 5 * (read eq 1)
+  let t_on = edge
+  let t_off = stop
+  meas tran t_on  when v(xdut.rwl{$&row}_15)=$&high rise=1 from=$&edge to=$&stop
+  meas tran t_off when v(xdut.rwl{$&row}_15)=$&high fall=1 from=$&t_on to=$&stop
+  let level = v(vdd)[0]
+  meas tran level max v(xdut.rfoot{$&row}_15) from=$&t_on to=$&t_off
+  let foot = foot + (level - foot) * (level gt foot)
+  let read = read + 1
+end
+let foot_far_mv = foot * 1e3
+print foot_far_mv
 .endc
 .end

@@ -11,6 +11,10 @@ jabram read-bitline margin after a 20 ns read phase, 15 leaking neighbours
 * the static one by the bitline slope times the inverter delay, so a copy of
 * the sense cell under a slow ramp gives the static trip as well, and the
 * margin is taken to the higher of the two.
+*
+* A copy of the far column beside the macro has every foot tied to ground, as
+* a read foot that is not row-switched would be, and shows the droop that the
+* switched foot removes.
 
 * ------------------------------------------------------------------------------
 * Supply, pin vectors and pin loads
@@ -29,6 +33,58 @@ xramp     rbl_ramp  so_ramp  vdd 0  sense
 xramp_q   so_ramp   vdd 0  q_ramp  vdd 0  latch
 
 * ------------------------------------------------------------------------------
+* Grounded-foot copy of the far column
+* ------------------------------------------------------------------------------
+* Its read word lines and precharge are the macro's own at column 15. It holds
+* the data of the macro's far column by .ic, so its write port stays off with
+* the restore on, and its replica gate is grounded to leave REPL unloaded.
+xground
++ 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0
++ xdut.rwl0_15 xdut.rwl1_15 xdut.rwl2_15 xdut.rwl3_15 xdut.rwl4_15 xdut.rwl5_15 xdut.rwl6_15 xdut.rwl7_15
++ xdut.rwl8_15 xdut.rwl9_15 xdut.rwl10_15 xdut.rwl11_15 xdut.rwl12_15 xdut.rwl13_15 xdut.rwl14_15 xdut.rwl15_15
++ foot_ground0 foot_ground1 foot_ground2 foot_ground3 foot_ground4 foot_ground5 foot_ground6 foot_ground7
++ foot_ground8 foot_ground9 foot_ground10 foot_ground11 foot_ground12 foot_ground13 foot_ground14 foot_ground15
++ 0 xdut.pre_b vdd 0 0 so_ground vdd 0 column
+xground_q  so_ground  vdd 0  q_ground  vdd 0  latch
+
+* feet to ground through 1 ohm each
+rfoot_ground0   foot_ground0   0  1
+rfoot_ground1   foot_ground1   0  1
+rfoot_ground2   foot_ground2   0  1
+rfoot_ground3   foot_ground3   0  1
+rfoot_ground4   foot_ground4   0  1
+rfoot_ground5   foot_ground5   0  1
+rfoot_ground6   foot_ground6   0  1
+rfoot_ground7   foot_ground7   0  1
+rfoot_ground8   foot_ground8   0  1
+rfoot_ground9   foot_ground9   0  1
+rfoot_ground10  foot_ground10  0  1
+rfoot_ground11  foot_ground11  0  1
+rfoot_ground12  foot_ground12  0  1
+rfoot_ground13  foot_ground13  0  1
+rfoot_ground14  foot_ground14  0  1
+rfoot_ground15  foot_ground15  0  1
+
+* row 0 holds 0 and rows 1 to 15 hold 1
+.ic v(xground.xcell0.q)={vdd} v(xground.xcell0.qb)=0
+.ic v(xground.xcell1.q)=0 v(xground.xcell1.qb)={vdd}
+.ic v(xground.xcell2.q)=0 v(xground.xcell2.qb)={vdd}
+.ic v(xground.xcell3.q)=0 v(xground.xcell3.qb)={vdd}
+.ic v(xground.xcell4.q)=0 v(xground.xcell4.qb)={vdd}
+.ic v(xground.xcell5.q)=0 v(xground.xcell5.qb)={vdd}
+.ic v(xground.xcell6.q)=0 v(xground.xcell6.qb)={vdd}
+.ic v(xground.xcell7.q)=0 v(xground.xcell7.qb)={vdd}
+.ic v(xground.xcell8.q)=0 v(xground.xcell8.qb)={vdd}
+.ic v(xground.xcell9.q)=0 v(xground.xcell9.qb)={vdd}
+.ic v(xground.xcell10.q)=0 v(xground.xcell10.qb)={vdd}
+.ic v(xground.xcell11.q)=0 v(xground.xcell11.qb)={vdd}
+.ic v(xground.xcell12.q)=0 v(xground.xcell12.qb)={vdd}
+.ic v(xground.xcell13.q)=0 v(xground.xcell13.qb)={vdd}
+.ic v(xground.xcell14.q)=0 v(xground.xcell14.qb)={vdd}
+.ic v(xground.xcell15.q)=0 v(xground.xcell15.qb)={vdd}
+
+* ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 .options klu
@@ -38,13 +94,32 @@ xramp_q   so_ramp   vdd 0  q_ramp  vdd 0  latch
 set num_threads=1
 * XSPICE devices make ngspice drop trtol to 1; this restores the default.
 set xtrtol=7
+* Cell nodes carry the flat names of the extracted column (xcell3_q), because
+* signoff renames probes only of a column placed in the deck itself.
 save clk vdd xdut.olat rbl_ramp so_ramp
+save xground.rbl
+save xground.xcell0.q xground.xcell0.qb
+save xground.xcell1.q xground.xcell1.qb
+save xground.xcell2.q xground.xcell2.qb
+save xground.xcell3.q xground.xcell3.qb
+save xground.xcell4.q xground.xcell4.qb
+save xground.xcell5.q xground.xcell5.qb
+save xground.xcell6.q xground.xcell6.qb
+save xground.xcell7.q xground.xcell7.qb
+save xground.xcell8.q xground.xcell8.qb
+save xground.xcell9.q xground.xcell9.qb
+save xground.xcell10.q xground.xcell10.qb
+save xground.xcell11.q xground.xcell11.qb
+save xground.xcell12.q xground.xcell12.qb
+save xground.xcell13.q xground.xcell13.qb
+save xground.xcell14.q xground.xcell14.qb
+save xground.xcell15.q xground.xcell15.qb
 let bit = 0
 while bit lt 16
   save xdut.xcolumn{$&bit}.rbl xdut.so{$&bit}
   let row = 0
   while row lt 16
-    save xdut.xcolumn{$&bit}.xcell{$&row}.q xdut.xcolumn{$&bit}.xcell{$&row}.qb
+    save xdut.xcolumn{$&bit}.xcell{$&row}_q xdut.xcolumn{$&bit}.xcell{$&row}_qb
     let row = row + 1
   end
   let bit = bit + 1
@@ -80,20 +155,70 @@ meas tran trip_static find v(rbl_ramp) at=$&t_ramp
 let wrong = 0
 let bit = 0
 while bit lt 16
-  meas tran q_target  find v(xdut.xcolumn{$&bit}.xcell0.q)  at=$&t_check
-  meas tran qb_target find v(xdut.xcolumn{$&bit}.xcell0.qb) at=$&t_check
+  meas tran q_target  find v(xdut.xcolumn{$&bit}.xcell0_q)  at=$&t_check
+  meas tran qb_target find v(xdut.xcolumn{$&bit}.xcell0_qb) at=$&t_check
   let wrong = wrong + (q_target lt high) + (qb_target gt low)
   let row = 1
   while row lt 16
-    meas tran q_neighbour  find v(xdut.xcolumn{$&bit}.xcell{$&row}.q)  at=$&t_check
-    meas tran qb_neighbour find v(xdut.xcolumn{$&bit}.xcell{$&row}.qb) at=$&t_check
+    meas tran q_neighbour  find v(xdut.xcolumn{$&bit}.xcell{$&row}_q)  at=$&t_check
+    meas tran qb_neighbour find v(xdut.xcolumn{$&bit}.xcell{$&row}_qb) at=$&t_check
     let wrong = wrong + (q_neighbour gt low) + (qb_neighbour lt high)
     let row = row + 1
   end
-  meas tran q_trip  find v(xdut.xcolumn{$&bit}.xcell1.q)  at=$&t_trip_check
-  meas tran qb_trip find v(xdut.xcolumn{$&bit}.xcell1.qb) at=$&t_trip_check
+  meas tran q_trip  find v(xdut.xcolumn{$&bit}.xcell1_q)  at=$&t_trip_check
+  meas tran qb_trip find v(xdut.xcolumn{$&bit}.xcell1_qb) at=$&t_trip_check
   let wrong = wrong + (q_trip gt low) + (qb_trip lt high)
   let bit = bit + 1
+end
+
+* grounded-foot copy at its rails
+* Its probes are written out in full, so that they still name the nodes once
+* the extracted column flattens the cell level.
+let ground0_q = v(xground.xcell0.q)
+let ground0_qb = v(xground.xcell0.qb)
+let ground1_q = v(xground.xcell1.q)
+let ground1_qb = v(xground.xcell1.qb)
+let ground2_q = v(xground.xcell2.q)
+let ground2_qb = v(xground.xcell2.qb)
+let ground3_q = v(xground.xcell3.q)
+let ground3_qb = v(xground.xcell3.qb)
+let ground4_q = v(xground.xcell4.q)
+let ground4_qb = v(xground.xcell4.qb)
+let ground5_q = v(xground.xcell5.q)
+let ground5_qb = v(xground.xcell5.qb)
+let ground6_q = v(xground.xcell6.q)
+let ground6_qb = v(xground.xcell6.qb)
+let ground7_q = v(xground.xcell7.q)
+let ground7_qb = v(xground.xcell7.qb)
+let ground8_q = v(xground.xcell8.q)
+let ground8_qb = v(xground.xcell8.qb)
+let ground9_q = v(xground.xcell9.q)
+let ground9_qb = v(xground.xcell9.qb)
+let ground10_q = v(xground.xcell10.q)
+let ground10_qb = v(xground.xcell10.qb)
+let ground11_q = v(xground.xcell11.q)
+let ground11_qb = v(xground.xcell11.qb)
+let ground12_q = v(xground.xcell12.q)
+let ground12_qb = v(xground.xcell12.qb)
+let ground13_q = v(xground.xcell13.q)
+let ground13_qb = v(xground.xcell13.qb)
+let ground14_q = v(xground.xcell14.q)
+let ground14_qb = v(xground.xcell14.qb)
+let ground15_q = v(xground.xcell15.q)
+let ground15_qb = v(xground.xcell15.qb)
+let wrong_ground = 0
+let row = 0
+while row lt 16
+  let q_copy = supply / 2
+  let qb_copy = supply / 2
+  meas tran q_copy  find ground{$&row}_q  at=$&t_check
+  meas tran qb_copy find ground{$&row}_qb at=$&t_check
+  if row eq 0
+    let wrong_ground = wrong_ground + (q_copy lt high) + (qb_copy gt low)
+  else
+    let wrong_ground = wrong_ground + (q_copy gt low) + (qb_copy lt high)
+  end
+  let row = row + 1
 end
 
 * ------------------------------------------------------------------------------
@@ -125,6 +250,19 @@ let trip_mv = trip_worst * 1e3
 let phase_ns = (t_close - t_long) * 1e9
 let trip_static_mv = trip_static * 1e3
 print rbl_droop_mv trip_mv trip_static_mv phase_ns
+
+* grounded-foot copy against the static trip
+let ground_start = 0
+let ground_end = 0
+meas tran ground_start find v(xground.rbl) at=$&t_long
+meas tran ground_end   min  v(xground.rbl) from=$&t_long to=$&t_close
+let grounded_droop_mv = (ground_start - ground_end) * 1e3
+let grounded_margin_mv = (ground_end - trip_static) * 1e3
+if wrong_ground eq 0
+  print grounded_droop_mv grounded_margin_mv
+else
+  echo leak: grounded_droop_mv and grounded_margin_mv withheld, a cell of the copy was off its rails
+end
 
 * margin_mv only for a valid measurement
 * The row fails on a missing figure, so a run whose cells were off their rails

@@ -46,7 +46,7 @@ aflag   [d_done d_fail d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 * Analysis
 * ------------------------------------------------------------------------------
 .options klu
-.tran 20p 700n 0 100p
+.tran 20p 700n 0 200p
 
 .control
 set num_threads=1
@@ -54,10 +54,10 @@ set num_threads=1
 set xtrtol=7
 save clk done fail b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd
 +    xdut.al0 xdut.al1 xdut.al2 xdut.al3 xdut.cel
-+    xdut.wwl0 xdut.wwl1 xdut.wwl2 xdut.wwl3 xdut.wwl4 xdut.wwl5 xdut.wwl6 xdut.wwl7
-+    xdut.wwl8 xdut.wwl9 xdut.wwl10 xdut.wwl11 xdut.wwl12 xdut.wwl13 xdut.wwl14 xdut.wwl15
-+    xdut.rwl0 xdut.rwl1 xdut.rwl2 xdut.rwl3 xdut.rwl4 xdut.rwl5 xdut.rwl6 xdut.rwl7
-+    xdut.rwl8 xdut.rwl9 xdut.rwl10 xdut.rwl11 xdut.rwl12 xdut.rwl13 xdut.rwl14 xdut.rwl15
++    xdut.wwl0_15 xdut.wwl1_15 xdut.wwl2_15 xdut.wwl3_15 xdut.wwl4_15 xdut.wwl5_15 xdut.wwl6_15 xdut.wwl7_15
++    xdut.wwl8_15 xdut.wwl9_15 xdut.wwl10_15 xdut.wwl11_15 xdut.wwl12_15 xdut.wwl13_15 xdut.wwl14_15 xdut.wwl15_15
++    xdut.rwl0_15 xdut.rwl1_15 xdut.rwl2_15 xdut.rwl3_15 xdut.rwl4_15 xdut.rwl5_15 xdut.rwl6_15 xdut.rwl7_15
++    xdut.rwl8_15 xdut.rwl9_15 xdut.rwl10_15 xdut.rwl11_15 xdut.rwl12_15 xdut.rwl13_15 xdut.rwl14_15 xdut.rwl15_15
 run
 
 * bits_ok from the controller's count at the end
@@ -72,7 +72,8 @@ print bits_ok done_flag
 
 * unaddressed word lines
 * A word line is unaddressed while the latched address selects another row or
-* the latched CE is low; its peak is taken over the whole run.
+* the latched CE is low; its peak is taken over the whole run, at the far
+* column's node.
 let row = (v(xdut.al0) gt half) + 2 * (v(xdut.al1) gt half) + 4 * (v(xdut.al2) gt half) + 8 * (v(xdut.al3) gt half)
 let off = v(xdut.cel) lt half
 let worst = 0
@@ -80,8 +81,8 @@ let r = 0
 while r lt 16
   let mask = (row ne r) + off
   let mask = mask gt 0
-  let peak_w = vecmax(v(xdut.wwl$&r) * mask)
-  let peak_r = vecmax(v(xdut.rwl$&r) * mask)
+  let peak_w = vecmax(v(xdut.wwl{$&r}_15) * mask)
+  let peak_r = vecmax(v(xdut.rwl{$&r}_15) * mask)
   let worst = worst + (peak_w - worst) * (peak_w gt worst)
   let worst = worst + (peak_r - worst) * (peak_r gt worst)
   let r = r + 1

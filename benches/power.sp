@@ -9,10 +9,11 @@ vdd vdd 0 {vdd}
 .include $ROOT/benches/pins.spice
 
 * Every word is written 0x0000 at 100 MHz first, so no cell starts from the
-* metastable operating point. From 180 ns word 0 is written 0xFFFF and 0x0000
-* in turn at 50 MHz, each write followed by a read of it. The first four
-* cycles settle the pattern and the mean is taken over the next four (260 ns
-* to 340 ns, falling edge to falling edge).
+* metastable operating point. From 180 ns word 0x5 is written 0xFFFF and read,
+* then word 0xA is written 0x0000 and read, at 50 MHz. The two addresses differ
+* in every bit and Q moves on every read. The first four cycles settle the
+* pattern and the mean is taken over the next four (260 ns to 340 ns, falling
+* edge to falling edge).
 .options klu
 .tran 20p 341n 0 100p
 
@@ -20,15 +21,17 @@ vdd vdd 0 {vdd}
 set num_threads=1
 * XSPICE devices make ngspice drop trtol to 1; this restores the default.
 set xtrtol=7
+* Cell nodes carry the flat names of the extracted column (xcell3_q), because
+* signoff renames probes only of a column placed in the deck itself.
 save vdd#branch vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+    xdut.xcolumn0.xcell0.q xdut.xcolumn0.xcell0.qb xdut.xcolumn1.xcell1.q xdut.xcolumn1.xcell1.qb xdut.xcolumn2.xcell2.q xdut.xcolumn2.xcell2.qb xdut.xcolumn3.xcell3.q xdut.xcolumn3.xcell3.qb
-+    xdut.xcolumn4.xcell4.q xdut.xcolumn4.xcell4.qb xdut.xcolumn5.xcell5.q xdut.xcolumn5.xcell5.qb xdut.xcolumn6.xcell6.q xdut.xcolumn6.xcell6.qb xdut.xcolumn7.xcell7.q xdut.xcolumn7.xcell7.qb
-+    xdut.xcolumn8.xcell8.q xdut.xcolumn8.xcell8.qb xdut.xcolumn9.xcell9.q xdut.xcolumn9.xcell9.qb xdut.xcolumn10.xcell10.q xdut.xcolumn10.xcell10.qb xdut.xcolumn11.xcell11.q xdut.xcolumn11.xcell11.qb
-+    xdut.xcolumn12.xcell12.q xdut.xcolumn12.xcell12.qb xdut.xcolumn13.xcell13.q xdut.xcolumn13.xcell13.qb xdut.xcolumn14.xcell14.q xdut.xcolumn14.xcell14.qb xdut.xcolumn15.xcell15.q xdut.xcolumn15.xcell15.qb
-+    xdut.xcolumn0.xcell15.q xdut.xcolumn0.xcell15.qb xdut.xcolumn1.xcell14.q xdut.xcolumn1.xcell14.qb xdut.xcolumn2.xcell13.q xdut.xcolumn2.xcell13.qb xdut.xcolumn3.xcell12.q xdut.xcolumn3.xcell12.qb
-+    xdut.xcolumn4.xcell11.q xdut.xcolumn4.xcell11.qb xdut.xcolumn5.xcell10.q xdut.xcolumn5.xcell10.qb xdut.xcolumn6.xcell9.q xdut.xcolumn6.xcell9.qb xdut.xcolumn7.xcell8.q xdut.xcolumn7.xcell8.qb
-+    xdut.xcolumn8.xcell7.q xdut.xcolumn8.xcell7.qb xdut.xcolumn9.xcell6.q xdut.xcolumn9.xcell6.qb xdut.xcolumn10.xcell5.q xdut.xcolumn10.xcell5.qb xdut.xcolumn11.xcell4.q xdut.xcolumn11.xcell4.qb
-+    xdut.xcolumn12.xcell3.q xdut.xcolumn12.xcell3.qb xdut.xcolumn13.xcell2.q xdut.xcolumn13.xcell2.qb xdut.xcolumn14.xcell1.q xdut.xcolumn14.xcell1.qb xdut.xcolumn15.xcell0.q xdut.xcolumn15.xcell0.qb
++    xdut.xcolumn0.xcell5_q xdut.xcolumn0.xcell5_qb xdut.xcolumn1.xcell5_q xdut.xcolumn1.xcell5_qb xdut.xcolumn2.xcell5_q xdut.xcolumn2.xcell5_qb xdut.xcolumn3.xcell5_q xdut.xcolumn3.xcell5_qb
++    xdut.xcolumn4.xcell5_q xdut.xcolumn4.xcell5_qb xdut.xcolumn5.xcell5_q xdut.xcolumn5.xcell5_qb xdut.xcolumn6.xcell5_q xdut.xcolumn6.xcell5_qb xdut.xcolumn7.xcell5_q xdut.xcolumn7.xcell5_qb
++    xdut.xcolumn8.xcell5_q xdut.xcolumn8.xcell5_qb xdut.xcolumn9.xcell5_q xdut.xcolumn9.xcell5_qb xdut.xcolumn10.xcell5_q xdut.xcolumn10.xcell5_qb xdut.xcolumn11.xcell5_q xdut.xcolumn11.xcell5_qb
++    xdut.xcolumn12.xcell5_q xdut.xcolumn12.xcell5_qb xdut.xcolumn13.xcell5_q xdut.xcolumn13.xcell5_qb xdut.xcolumn14.xcell5_q xdut.xcolumn14.xcell5_qb xdut.xcolumn15.xcell5_q xdut.xcolumn15.xcell5_qb
++    xdut.xcolumn0.xcell10_q xdut.xcolumn0.xcell10_qb xdut.xcolumn1.xcell10_q xdut.xcolumn1.xcell10_qb xdut.xcolumn2.xcell10_q xdut.xcolumn2.xcell10_qb xdut.xcolumn3.xcell10_q xdut.xcolumn3.xcell10_qb
++    xdut.xcolumn4.xcell10_q xdut.xcolumn4.xcell10_qb xdut.xcolumn5.xcell10_q xdut.xcolumn5.xcell10_qb xdut.xcolumn6.xcell10_q xdut.xcolumn6.xcell10_qb xdut.xcolumn7.xcell10_q xdut.xcolumn7.xcell10_qb
++    xdut.xcolumn8.xcell10_q xdut.xcolumn8.xcell10_qb xdut.xcolumn9.xcell10_q xdut.xcolumn9.xcell10_qb xdut.xcolumn10.xcell10_q xdut.xcolumn10.xcell10_qb xdut.xcolumn11.xcell10_q xdut.xcolumn11.xcell10_qb
++    xdut.xcolumn12.xcell10_q xdut.xcolumn12.xcell10_qb xdut.xcolumn13.xcell10_q xdut.xcolumn13.xcell10_qb xdut.xcolumn14.xcell10_q xdut.xcolumn14.xcell10_qb xdut.xcolumn15.xcell10_q xdut.xcolumn15.xcell10_qb
 run
 let idd = -vdd#branch
 let vfull = v(vdd)[0]
@@ -39,23 +42,22 @@ let high = 0.9 * vfull
 let mean = -1
 meas tran mean avg idd from=260n to=340n
 
-* background at both ends of the window
-* Word 0 holds 0x0000 again at 340 ns, so every checked cell holds 0 at both
-* moments. A failed meas keeps its old value, so each is preset to fail.
+* words at both ends of the window
+* Word 0x5 holds 0xFFFF (Q low) and word 0xA 0x0000 (Q high) at both moments.
+* A failed meas keeps its old value, so each is preset to fail.
 let held = 1
 foreach at 260n 340n
   let bit = 0
   while bit lt 16
-    let row = 15 - bit
     let vq = vfull / 2
     let vqb = vfull / 2
-    meas tran vq find v(xdut.xcolumn{$&bit}.xcell{$&bit}.q) at=$at
-    meas tran vqb find v(xdut.xcolumn{$&bit}.xcell{$&bit}.qb) at=$at
-    let held = held * (vq gt high) * (vqb lt low)
+    meas tran vq find v(xdut.xcolumn{$&bit}.xcell5_q) at=$at
+    meas tran vqb find v(xdut.xcolumn{$&bit}.xcell5_qb) at=$at
+    let held = held * (vq lt low) * (vqb gt high)
     let vq = vfull / 2
     let vqb = vfull / 2
-    meas tran vq find v(xdut.xcolumn{$&bit}.xcell{$&row}.q) at=$at
-    meas tran vqb find v(xdut.xcolumn{$&bit}.xcell{$&row}.qb) at=$at
+    meas tran vq find v(xdut.xcolumn{$&bit}.xcell10_q) at=$at
+    meas tran vqb find v(xdut.xcolumn{$&bit}.xcell10_qb) at=$at
     let held = held * (vq gt high) * (vqb lt low)
     let bit = bit + 1
   end

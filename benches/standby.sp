@@ -20,15 +20,17 @@ vdd vdd 0 pwl(0 0 10n {vdd})
 set num_threads=1
 * XSPICE devices make ngspice drop trtol to 1; this restores the default.
 set xtrtol=7
+* Cell nodes carry the flat names of the extracted column (xcell3_q), because
+* signoff renames probes only of a column placed in the deck itself.
 save vdd#branch vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+    xdut.xcolumn0.xcell0.q xdut.xcolumn0.xcell0.qb xdut.xcolumn1.xcell1.q xdut.xcolumn1.xcell1.qb xdut.xcolumn2.xcell2.q xdut.xcolumn2.xcell2.qb xdut.xcolumn3.xcell3.q xdut.xcolumn3.xcell3.qb
-+    xdut.xcolumn4.xcell4.q xdut.xcolumn4.xcell4.qb xdut.xcolumn5.xcell5.q xdut.xcolumn5.xcell5.qb xdut.xcolumn6.xcell6.q xdut.xcolumn6.xcell6.qb xdut.xcolumn7.xcell7.q xdut.xcolumn7.xcell7.qb
-+    xdut.xcolumn8.xcell8.q xdut.xcolumn8.xcell8.qb xdut.xcolumn9.xcell9.q xdut.xcolumn9.xcell9.qb xdut.xcolumn10.xcell10.q xdut.xcolumn10.xcell10.qb xdut.xcolumn11.xcell11.q xdut.xcolumn11.xcell11.qb
-+    xdut.xcolumn12.xcell12.q xdut.xcolumn12.xcell12.qb xdut.xcolumn13.xcell13.q xdut.xcolumn13.xcell13.qb xdut.xcolumn14.xcell14.q xdut.xcolumn14.xcell14.qb xdut.xcolumn15.xcell15.q xdut.xcolumn15.xcell15.qb
-+    xdut.xcolumn0.xcell15.q xdut.xcolumn0.xcell15.qb xdut.xcolumn1.xcell14.q xdut.xcolumn1.xcell14.qb xdut.xcolumn2.xcell13.q xdut.xcolumn2.xcell13.qb xdut.xcolumn3.xcell12.q xdut.xcolumn3.xcell12.qb
-+    xdut.xcolumn4.xcell11.q xdut.xcolumn4.xcell11.qb xdut.xcolumn5.xcell10.q xdut.xcolumn5.xcell10.qb xdut.xcolumn6.xcell9.q xdut.xcolumn6.xcell9.qb xdut.xcolumn7.xcell8.q xdut.xcolumn7.xcell8.qb
-+    xdut.xcolumn8.xcell7.q xdut.xcolumn8.xcell7.qb xdut.xcolumn9.xcell6.q xdut.xcolumn9.xcell6.qb xdut.xcolumn10.xcell5.q xdut.xcolumn10.xcell5.qb xdut.xcolumn11.xcell4.q xdut.xcolumn11.xcell4.qb
-+    xdut.xcolumn12.xcell3.q xdut.xcolumn12.xcell3.qb xdut.xcolumn13.xcell2.q xdut.xcolumn13.xcell2.qb xdut.xcolumn14.xcell1.q xdut.xcolumn14.xcell1.qb xdut.xcolumn15.xcell0.q xdut.xcolumn15.xcell0.qb
++    xdut.xcolumn0.xcell0_q xdut.xcolumn0.xcell0_qb xdut.xcolumn1.xcell1_q xdut.xcolumn1.xcell1_qb xdut.xcolumn2.xcell2_q xdut.xcolumn2.xcell2_qb xdut.xcolumn3.xcell3_q xdut.xcolumn3.xcell3_qb
++    xdut.xcolumn4.xcell4_q xdut.xcolumn4.xcell4_qb xdut.xcolumn5.xcell5_q xdut.xcolumn5.xcell5_qb xdut.xcolumn6.xcell6_q xdut.xcolumn6.xcell6_qb xdut.xcolumn7.xcell7_q xdut.xcolumn7.xcell7_qb
++    xdut.xcolumn8.xcell8_q xdut.xcolumn8.xcell8_qb xdut.xcolumn9.xcell9_q xdut.xcolumn9.xcell9_qb xdut.xcolumn10.xcell10_q xdut.xcolumn10.xcell10_qb xdut.xcolumn11.xcell11_q xdut.xcolumn11.xcell11_qb
++    xdut.xcolumn12.xcell12_q xdut.xcolumn12.xcell12_qb xdut.xcolumn13.xcell13_q xdut.xcolumn13.xcell13_qb xdut.xcolumn14.xcell14_q xdut.xcolumn14.xcell14_qb xdut.xcolumn15.xcell15_q xdut.xcolumn15.xcell15_qb
++    xdut.xcolumn0.xcell15_q xdut.xcolumn0.xcell15_qb xdut.xcolumn1.xcell14_q xdut.xcolumn1.xcell14_qb xdut.xcolumn2.xcell13_q xdut.xcolumn2.xcell13_qb xdut.xcolumn3.xcell12_q xdut.xcolumn3.xcell12_qb
++    xdut.xcolumn4.xcell11_q xdut.xcolumn4.xcell11_qb xdut.xcolumn5.xcell10_q xdut.xcolumn5.xcell10_qb xdut.xcolumn6.xcell9_q xdut.xcolumn6.xcell9_qb xdut.xcolumn7.xcell8_q xdut.xcolumn7.xcell8_qb
++    xdut.xcolumn8.xcell7_q xdut.xcolumn8.xcell7_qb xdut.xcolumn9.xcell6_q xdut.xcolumn9.xcell6_qb xdut.xcolumn10.xcell5_q xdut.xcolumn10.xcell5_qb xdut.xcolumn11.xcell4_q xdut.xcolumn11.xcell4_qb
++    xdut.xcolumn12.xcell3_q xdut.xcolumn12.xcell3_qb xdut.xcolumn13.xcell2_q xdut.xcolumn13.xcell2_qb xdut.xcolumn14.xcell1_q xdut.xcolumn14.xcell1_qb xdut.xcolumn15.xcell0_q xdut.xcolumn15.xcell0_qb
 let bit = 0
 while bit lt 16
   save xdut.xcolumn{$&bit}.rbl xdut.xcolumn{$&bit}.wbl xdut.xcolumn{$&bit}.wblb
@@ -70,13 +72,13 @@ while window lt 4
       let row = 15 - bit
       let vq = vfull / 2
       let vqb = vfull / 2
-      meas tran vq find v(xdut.xcolumn{$&bit}.xcell{$&bit}.q) at=$&at
-      meas tran vqb find v(xdut.xcolumn{$&bit}.xcell{$&bit}.qb) at=$&at
+      meas tran vq find v(xdut.xcolumn{$&bit}.xcell{$&bit}_q) at=$&at
+      meas tran vqb find v(xdut.xcolumn{$&bit}.xcell{$&bit}_qb) at=$&at
       let held = held * ((ones * (vq lt low) * (vqb gt high)) + ((1 - ones) * (vq gt high) * (vqb lt low)))
       let vq = vfull / 2
       let vqb = vfull / 2
-      meas tran vq find v(xdut.xcolumn{$&bit}.xcell{$&row}.q) at=$&at
-      meas tran vqb find v(xdut.xcolumn{$&bit}.xcell{$&row}.qb) at=$&at
+      meas tran vq find v(xdut.xcolumn{$&bit}.xcell{$&row}_q) at=$&at
+      meas tran vqb find v(xdut.xcolumn{$&bit}.xcell{$&row}_qb) at=$&at
       let held = held * ((ones * (vq lt low) * (vqb gt high)) + ((1 - ones) * (vq gt high) * (vqb lt low)))
       let vpin = vfull / 2
       meas tran vpin find v(q$&bit) at=$&at

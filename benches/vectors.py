@@ -73,17 +73,20 @@ BENCHES = {
     # complement word first, then both read values with all 16 bits moving
     "access": [("W", 10, 5, 0xFFFF), ("W", 10, 10, 0x0000), ("R", 10, 10, 0),
                ("R", 10, 5, 0), ("R", 10, 10, 0), ("I", 10, 0, 0)],
-    # 0 over 1 and 1 over 0 into cells written before at the same corner
-    "write": [("W", 10, 3, 0xFFFF), ("W", 10, 3, 0x0000), ("W", 10, 3, 0xFFFF),
+    # 0x0000 read first, then 1 over 0, 0 over 1 and 1 over 0 read back
+    "write": [("W", 10, 3, 0x0000), ("R", 10, 3, 0), ("W", 10, 3, 0xFFFF),
+              ("W", 10, 3, 0x0000), ("W", 10, 3, 0xFFFF),
               ("I", 10, 0, 0), ("R", 10, 3, 0), ("I", 10, 0, 0)],
     # Q at the opposite word, each background, then the clock stopped low and high
     "standby": ([("W", 10, 0, 0xFFFF), ("R", 10, 0, 0)] + background(10, 0x0000)
                 + [("L", STOPPED_LOW_NS, 0, 0), ("H", STOPPED_HIGH_NS, 0, 0), ("R", 10, 0, 0)]
                 + background(10, 0xFFFF)
                 + [("L", STOPPED_LOW_NS, 0, 0), ("H", STOPPED_HIGH_NS, 0, 0)]),
-    # 50 MHz alternating write and read of complementary words
+    # 50 MHz alternating write and read of complementary words at 0x5 and 0xA,
+    # so every address bit moves every second cycle
     "power": (background(10, 0x0000)
-              + [("W", 20, 0, 0xFFFF), ("R", 20, 0, 0), ("W", 20, 0, 0x0000), ("R", 20, 0, 0)] * 2),
+              + [("W", 20, 0x5, 0xFFFF), ("R", 20, 0x5, 0),
+                 ("W", 20, 0xA, 0x0000), ("R", 20, 0xA, 0)] * 2),
     # Q held through a blocked write and a write, B kept through the blocked write
     "qhold": [("W", 10, HOLD_A, HOLD_VALUE), ("W", 10, HOLD_B, HOLD_VALUE ^ 0xFFFF),
               ("R", 10, HOLD_B, 0), ("R", 10, HOLD_A, 0),

@@ -1,6 +1,6 @@
 jabram write, clock to both storage nodes settled, 0 over 1 and 1 over 0
 * ==============================================================================
-* write.sp  write time of word 3, and a write-port disturb check
+* write.sp  write time of word 3, and its read-back
 * ==============================================================================
 
 vdd vdd 0 {vdd}
@@ -8,77 +8,110 @@ vdd vdd 0 {vdd}
 .include $ROOT/benches/stimulus.spice
 .include $ROOT/benches/pins.spice
 
-* Word 3 is written with 0xFFFF at 25 ns, 0x0000 at 35 ns and 0xFFFF at
-* 45 ns, and the two later writes are timed. After an idle cycle word 3 is
-* read at 65 ns, so Q shows whether the last write survived the restore.
+* Word 3 is written with 0x0000 at 25 ns and read at 35 ns, so every Q is
+* driven low by the read path before the timed writes of 0xFFFF at 45 ns,
+* 0x0000 at 55 ns and 0xFFFF at 65 ns. After an idle cycle word 3 is read at
+* 85 ns, so Q shows whether the last write survived the restore.
 .options klu
-.tran 20p 85n 0 50p
+.tran 20p 95n 0 50p
 
 .control
 set num_threads=1
 * XSPICE devices make ngspice drop trtol to 1; this restores the default.
 set xtrtol=7
+
+* Cell paths start at the column instance, as signoff rewrites them only
+* there once the column is extracted.
+set cells = ( xcolumn0.xcell3.q xcolumn1.xcell3.q xcolumn2.xcell3.q xcolumn3.xcell3.q
++             xcolumn4.xcell3.q xcolumn5.xcell3.q xcolumn6.xcell3.q xcolumn7.xcell3.q
++             xcolumn8.xcell3.q xcolumn9.xcell3.q xcolumn10.xcell3.q xcolumn11.xcell3.q
++             xcolumn12.xcell3.q xcolumn13.xcell3.q xcolumn14.xcell3.q xcolumn15.xcell3.q )
 save clk vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+    xdut.xcolumn0.xcell3.q xdut.xcolumn0.xcell3.qb xdut.xcolumn1.xcell3.q xdut.xcolumn1.xcell3.qb xdut.xcolumn2.xcell3.q xdut.xcolumn2.xcell3.qb xdut.xcolumn3.xcell3.q xdut.xcolumn3.xcell3.qb
-+    xdut.xcolumn4.xcell3.q xdut.xcolumn4.xcell3.qb xdut.xcolumn5.xcell3.q xdut.xcolumn5.xcell3.qb xdut.xcolumn6.xcell3.q xdut.xcolumn6.xcell3.qb xdut.xcolumn7.xcell3.q xdut.xcolumn7.xcell3.qb
-+    xdut.xcolumn8.xcell3.q xdut.xcolumn8.xcell3.qb xdut.xcolumn9.xcell3.q xdut.xcolumn9.xcell3.qb xdut.xcolumn10.xcell3.q xdut.xcolumn10.xcell3.qb xdut.xcolumn11.xcell3.q xdut.xcolumn11.xcell3.qb
-+    xdut.xcolumn12.xcell3.q xdut.xcolumn12.xcell3.qb xdut.xcolumn13.xcell3.q xdut.xcolumn13.xcell3.qb xdut.xcolumn14.xcell3.q xdut.xcolumn14.xcell3.qb xdut.xcolumn15.xcell3.q xdut.xcolumn15.xcell3.qb
+foreach node $cells
+  save xdut.$node xdut.{$node}b
+end
 run
 let vfull = v(vdd)[0]
 let low = 0.1 * vfull
 let high = 0.9 * vfull
 let half = vfull / 2
 
+* 0x0000 read before the timed writes
+let zero_read = 0
+let bit = 0
+while bit lt 16
+  let vq = vfull
+  meas tran vq find v(q$&bit) at=44n
+  let zero_read = zero_read + (vq lt low)
+  let bit = bit + 1
+end
+
 * settling of both nodes of every bit
 * A cell starts within 10% of the opposite rails, checked 0.1 ns before the
-* edge. A failed meas keeps its old value, so each is preset to fail.
+* edge. Every crossing must follow the clock edge. A failed meas keeps its
+* old value, so each is preset to fail both checks.
 let worst = 0
 let ready = 1
+let ordered = 1
 let write = 0
-while write lt 2
-  let edge = 35n + 10n * write
+while write lt 3
+  let edge = 45n + 10n * write
   let before = edge - 0.1n
   let stop = edge + 5n
   let tclk = 1
   meas tran tclk when v(clk)=$&half rise=1 from=$&before to=$&stop
-  let bit = 0
-  while bit lt 16
+  foreach node $cells
     let q0v = 0.5 * vfull
     let qb0v = 0.5 * vfull
-    meas tran q0v find v(xdut.xcolumn{$&bit}.xcell3.q) at=$&before
-    meas tran qb0v find v(xdut.xcolumn{$&bit}.xcell3.qb) at=$&before
-    let tq = 1
-    let tqb = 1
-    if write eq 0
+    meas tran q0v find v(xdut.$node) at=$&before
+    meas tran qb0v find v(xdut.{$node}b) at=$&before
+    let tq = 0
+    let tqb = 0
+    if write eq 1
       let ready = ready * (q0v lt low) * (qb0v gt high)
-      meas tran tq when v(xdut.xcolumn{$&bit}.xcell3.q)=$&high cross=last from=$&edge to=$&stop
-      meas tran tqb when v(xdut.xcolumn{$&bit}.xcell3.qb)=$&low cross=last from=$&edge to=$&stop
+      meas tran tq when v(xdut.$node)=$&high cross=last from=$&edge to=$&stop
+      meas tran tqb when v(xdut.{$node}b)=$&low cross=last from=$&edge to=$&stop
     else
       let ready = ready * (q0v gt high) * (qb0v lt low)
-      meas tran tq when v(xdut.xcolumn{$&bit}.xcell3.q)=$&low cross=last from=$&edge to=$&stop
-      meas tran tqb when v(xdut.xcolumn{$&bit}.xcell3.qb)=$&high cross=last from=$&edge to=$&stop
+      meas tran tq when v(xdut.$node)=$&low cross=last from=$&edge to=$&stop
+      meas tran tqb when v(xdut.{$node}b)=$&high cross=last from=$&edge to=$&stop
     end
+    let ordered = ordered * (tq gt tclk) * (tqb gt tclk)
     let late = tq - tclk
     let worst = worst + (late - worst) * (late gt worst)
     let late = tqb - tclk
     let worst = worst + (late - worst) * (late gt worst)
-    let bit = bit + 1
   end
   let write = write + 1
 end
-let write_ns = worst * 1e9
 let cells_ready = ready
+let write_ns = 99
+if ready * ordered
+  let write_ns = worst * 1e9
+end
 
 * read-back after the restore
 let kept = 0
 let bit = 0
 while bit lt 16
   let vq = 0
-  meas tran vq find v(q$&bit) at=74n
+  meas tran vq find v(q$&bit) at=94n
   let kept = kept + (vq gt high)
   let bit = bit + 1
 end
+let zero_read_bits = zero_read
 let readback_bits = kept
-print write_ns cells_ready readback_bits
+print cells_ready zero_read_bits
+
+if ready * ordered
+  print write_ns
+else
+  echo write: write_ns withheld because a cell was not at its rails before an edge or a crossing did not follow the clock
+end
+if zero_read eq 16
+  print readback_bits
+else
+  echo write: readback_bits withheld because Q did not read 0x0000 before the timed writes
+end
 .endc
 .end

@@ -5,7 +5,7 @@
 
 * write enable complement
 Xwe_p        we_b       WE         VDD        VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.244 as=0.244 pd=2.26 ps=2.26   $ off in standby with WE high
-Xwe_n        we_b       WE         VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15  ad=0.186 as=0.186 pd=1.86 ps=1.86
+Xwe_n        we_b       WE         VSS        VSS  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15  ad=0.186 as=0.186 pd=1.86 ps=1.86   $ four gate inputs
 
 * ------------------------------------------------------------------------------
 * Clock branches

@@ -86,6 +86,9 @@ def header():
         device("header_g_n1", "header_off", "WREN", "VSS", "n", 4, 0.15, "40 um header gate"),
         device("header", "vwl", "header_off", "VDD", "p", 40, 0.18,
                "word line and replica at once, L 0.18 for standby"),
+        "",
+        "* header supply decoupling",
+        device("decap", "VSS", "vwl", "VSS", "n", 8, 4, "about 0.27 pF, twice a word line"),
     ]
     return lines
 
@@ -124,8 +127,9 @@ def replica():
     lines = section("Replica row")
     lines += [
         "",
-        "* The replica gate is a NOR, whose series PMOS and the weaker driver NMOS",
-        "* make REPL fall after every real word line has fallen.",
+        "* REPL runs through every column as a row of replica cells and is sensed",
+        "* after the last one. Its NOR gate's series PMOS and the weaker driver NMOS",
+        "* make it fall after every real word line has fallen.",
         device("repl_g_p0", "repl_b", "RDEN", "repl_g_p0", "p", 2, 0.15,
                "series pair, slower than the row gate"),
         device("repl_g_p1", "repl_g_p0", "WREN", "VDD", "p", 2, 0.15,
@@ -134,15 +138,6 @@ def replica():
         device("repl_g_n1", "repl_b", "WREN", "VSS", "n", 1.5, 0.15, "matches the row gate"),
         device("repl_p", "REPL", "repl_b", "vwl", "p", 8, 0.15, "matches a row driver"),
         device("repl_n", "REPL", "repl_b", "VSS", "n", 2, 0.15, "weaker than a row driver"),
-        "",
-        "* one row of read access gates and a foot inverter as load",
-    ]
-    for column in range(WORDS):
-        lines.append(device(f"repl_load{column}", "VSS", "REPL", "VSS", "n", 0.42, 0.15,
-                            "read access gate"))
-    lines += [
-        device("repl_foot_p", "repl_foot", "REPL", "VDD", "p", 4, 0.15, "as a row foot"),
-        device("repl_foot_n", "repl_foot", "REPL", "VSS", "n", 12, 0.15, "as a row foot"),
     ]
     return lines
 

@@ -153,3 +153,146 @@ built.
      - The header is on, and precharge and restore are off, only when the
        latched CE is high. Standby is measured with CLK stopped low and high.
      - standby bench, four windows: 12.81 uA stopped high against 12.00 uA stopped low, every RBL, WBL and WBLB at VDD in all four windows (schematic)
+
+3. Review of the first landed circuit
+=====================================
+
+The first landed macro was reviewed by reading its netlists and benches and by
+simulating single blocks and the project's own benches. Every row it ran was
+met by a wide margin, and the findings below are the cases where a bench was
+easier than the macro or a load was missing. Two corners moved: in this kit's
+models fs is slow n, fast p and sf is fast n, slow p, so fs now sits at
+1.5 V, -40 C and sf at 1.95 V, 125 C. Figures come from the runs named in the
+last column, on the extracted column unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - V1
+     - Write-ability was gated at sf, 1.5 V, -40 C, its easiest corner. At
+       fs the column-level bench gave a mean less 4.5 sigma of 59 mV.
+     - serious
+     - Cell pull-up lengthened to 0.3 um, pass gate widened to 0.5 um and
+       pull-down to 0.75 um, so the pull-down stays 1.5 times the pass gate.
+       The column grew from 3.80 um to 4.03 um wide.
+     - wslice bench at fs, 40 samples: worst 366 mV, mean 450 mV, sigma
+       34 mV, mean less 4.5 sigma 298 mV. Trade: write bench at ss 1.28 ns
+       against 2 ns, hold bench worst of 40 at ff 524 mV (schematic cell),
+       column area 479 um2 against 432 um2 before.
+   * - V2
+     - The write margin was searched with a word line from a source and a
+       late restore, and write_readback could pass on Q bits never read.
+     - serious
+     - The wslice bench searches the header supply of the real word-line
+       driver, with the real control, write driver and replica timing, and
+       counts a write only if the cell keeps its value after the restore. The
+       write bench reads 0x0000 first, presets write_ns to fail and withholds
+       it unless every crossing follows the clock.
+     - wslice at fs as in V1, and at ff 40 of 40 samples kept after restore.
+       Write bench: 0x0000 read and 16 bits read back at every corner,
+       0.67, 1.28, 0.54, 0.61 and 0.99 ns at tt, ss, ff, sf and fs.
+   * - V3
+     - The replica was one driver with a lumped load, sensed at the driver,
+       so the falling-edge order rested on sizing.
+     - serious
+     - REPL runs through every column as a row of replica cells (the three
+       word-line gates of a cell, no storage) in the same metal as the word
+       lines, and is sensed after column 15. Word lines, RFOOT and REPL are
+       chains of per-column segments.
+     - qhold bench at every corner, gated: highest word line at column 15 at
+       most 0.078% of VDD when the output latch closes, 0.42% when the
+       restore starts and 0.54% when the input latches open, output latch
+       hold slack at least 0.222 ns, each at ff (schematic).
+   * - V4
+     - The read foot's resistance was a guess that extraction does not see.
+     - serious
+     - RFOOT is metal 1, 0.40 um wide, so 1.26 ohm a column pitch, kept in
+       the level above the column.
+     - access bench at tt: far column's foot at most 116 mV during the read.
+   * - V5
+     - Two discharging neighbour RBLs could pull a held RBL down.
+     - moderate
+     - Each RBL runs in metal 2 between its own WBL and the column's VSS
+       strap, so one extracted column stands for every column.
+     - column.tcl, and LVS and DRC of the column configuration.
+   * - V6
+     - The leak bench had never been shown to fail.
+     - moderate
+     - The leak bench also simulates a copy of the far column with every foot
+       grounded and prints its droop.
+     - leak bench at ff: 15.5 mV droop, 15.8 mV on the grounded copy
+       (schematic). The keeper holds both, so the droop is coupling and the
+       bench does not tell the two apart.
+   * - V7
+     - The supply-current bench never changed the address.
+     - moderate
+     - It alternates words 5 and 10, which differ in all four address bits,
+       holding complementary words.
+     - power bench at tt: 0.120 mA against 0.4 mA (schematic).
+   * - V8
+     - REPL, the latch enables, the sense outputs and the data routes had no
+       wire load, and the header supply had no decoupling.
+     - moderate
+     - Estimates of about 0.15 fF/um in the top level for what is not drawn,
+       and a 0.27 pF MOS decoupling gate on the header supply.
+     - every macro bench.
+
+Mismatch on the read path is run on a column-level slice, the far column at
+the end of its row lines with the row driver, control, 15 nearer read stacks
+on the same foot and the output latch (readslice bench, 20 samples each):
+the read takes at most 2.63 ns at ss, and the bitline margin is at least
+790 mV at ff and 895 mV at sf, the corner of the weak keeper.
+
+4. Review of the work orders for the drawn column
+=================================================
+
+A reading of the work orders against the plan found the five cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - W1
+     - Word lines were one node with no resistance, so levels read at the
+       driver would pass by construction.
+     - serious
+     - Per-column chains with resistance from the drawn geometry, levels read
+       at column 15's node.
+     - as V3.
+   * - W2
+     - Whole-macro mismatch and margin searches would take CI to 45 minutes.
+     - serious
+     - Mismatch and margin runs on column-level slices with stated sample
+       counts and at most 8 search trials a direction.
+     - the core-minute table in the README.
+   * - W3
+     - A replica cell with a 6T core can power up either way.
+     - moderate
+     - The replica cell has no storage, and its ties are in the column
+       schematic, so LVS holds them.
+     - LVS of the column configuration.
+   * - W4
+     - The model and the flow need the RBL capacitance and the minimum hold
+       of Q, which no run measured.
+     - moderate
+     - Left to the model, the march bench and the flow, which are not built
+       yet.
+     - pending.
+   * - W5
+     - A fault patched into the schematic cell alone leaves the extracted
+       column unchanged.
+     - moderate
+     - The planted circuit fault sits in control, which is not drawn, and the
+       layout fault is rebuilt by ``make layout``.
+     - faults of both configurations.

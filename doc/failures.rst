@@ -56,3 +56,56 @@ mV to 853 mV, so the margin read 1091 mV. A copy of the sense cell with an
 output latch as load, driven by a slow ramp in the same run, trips at 1095 mV.
 The margin is now taken to the higher of the two trips, and reads 849 mV at
 ff on the schematic.
+
+3. Cell and column
+==================
+
+3.1 The write margin was too small at slow n, fast p
+----------------------------------------------------
+
+With the skewed corners placed as this kit's models have them, the write
+margin moved to fs (slow n, fast p, 1.5 V, -40 C). The column-level bench
+there gave a worst of 165 mV over 40 samples, a mean of 299 mV and a sigma of
+53.5 mV, so the mean less 4.5 sigma was only 59 mV. The fast pull-up held the
+node against the slow pass gate. The pull-up was lengthened from 0.15 um to
+0.3 um, and the pass gate widened from 0.42 um to 0.5 um with the pull-down at
+0.75 um to keep it 1.5 times the pass gate. The same bench then gave a mean of
+444 mV, a sigma of 42 mV and a 4.5-sigma point of 254 mV. Lengthening the
+pull-up alone reached 163 mV at 0.3 um and 188 mV at 0.4 um, because its sigma
+stayed near 53 mV.
+
+3.2 First DRC run of the drawn column
+-------------------------------------
+
+The first Magic run of the column script passed LVS but failed DRC in six
+places. Gate-contact pads beside a 0.15 um gate left a 0.06 um poly notch, so
+the pads now touch the gate. The Q and QB gate pads overlapped in x and sat
+0.45 um apart, leaving a 0.12 um poly gap, so they were moved to 0.54 um. The
+generator's PMOS well reaches 0.31 um past the diffusion, and the script's own
+well rectangles at 0.18 um left notches, so they were extended to 0.31 um.
+Word-line contacts sat too close to the next row's p-tap, so the cell grew to
+give each word line 0.25 um to the next rail. Contact pads taller than a
+0.23 um line notched metal 1 and were kept within the line. N-taps laid along
+the rail had only 0.12 um of well around them and were turned across it.
+
+3.3 Probes of the extracted column inside the macro
+---------------------------------------------------
+
+The first write run on the extracted column stopped on ``no such vector as
+v(xdut.xcolumn0.xcell3.q)``. The extraction is flat and names a cell node
+``xcell3_q``, and signoff renames a probe only where the path starts at a
+column placed in the deck itself, not at the 16 columns inside the macro.
+The macro benches now name cell nodes so that they reach the extraction:
+write.sp lists them from the column instance and lets signoff rename them,
+and standby.sp uses the flat names. The case stands in the pending list with
+a ``tool:`` reason.
+
+3.4 The standby inventory no longer matched the netlist
+-------------------------------------------------------
+
+The standby leakage inventory script flattened the netlists and looked up an
+off current for every device size. The header decoupling gate (a device with
+its drain on its source and its gate on a floating supply) and the new cell
+sizes had no entry, so it stopped. The inventory table was typed from a log
+that CI never made again, so the table, the script and its tests were removed.
+The standby bench, which CI runs, gives the current.

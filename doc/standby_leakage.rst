@@ -40,47 +40,7 @@ is off in standby and off the access path is therefore 0.18 um long or
 longer, and the minimum length is kept only where an access needs it: the cell
 pull-ups, the sense inverters and the write-bitline restore.
 
-2. Inventory
-============
-
-``scripts/leakage_inventory.py`` flattens the netlists, sets the standby
-inputs (CLK and CE low) and the stored states, and gives every node a level
-or marks it floating. A device that is off between VDD and VSS is counted at
-its full off current. Off devices around a floating node form a stack, and
-such a stack is bounded by the weaker of its two sides at full VDD. The table
-below was typed out by that script from the log of the offcurrent bench at
-ff, for a background of 0x0000 and Q at 0xFFFF, the worst of the four
-combinations (16.65 uA, against 16.54 uA for the other two).
-
-==============  =========  ======  ==========  ============
-Block           Device     L (um)  Width (um)  Current (nA)
-==============  =========  ======  ==========  ============
-cells           nfet_01v8  0.15    271.36      49.2
-cells           pfet_01v8  0.15    107.52      3863.3
-control         nfet_01v8  0.15    18.28       4.1
-control         pfet_01v8  0.18    69.00       84.0
-input latches   nfet_01v8  0.15    14.08       2.4
-input latches   pfet_01v8  0.18    66.00       187.5
-output latches  nfet_01v8  0.15    24.00       6.0
-output latches  pfet_01v8  0.18    22.72       246.3
-decoder         nfet_01v8  0.15    230.04      14.2
-decoder         pfet_01v8  0.18    16.00       101.9
-sense           pfet_01v8  0.15    32.00       5666.0
-write drivers   nfet_01v8  0.15    70.72       18.7
-write drivers   pfet_01v8  0.15    16.00       3125.0
-control         stacks                         6.6
-input latches   stacks                         1.8
-decoder         stacks                         151.2
-write drivers   stacks                         3125.0
-total                                          16653.2
-==============  =========  ======  ==========  ============
-
-The cell pull-ups (3.9 uA), the sense inverter PMOS (5.7 uA) and the
-write-bitline restore (3.1 uA, and the same bound again for its stacks) are
-the main terms. The stack bounds are upper limits, so the inventory lies
-above the simulated figure.
-
-3. Simulated standby current
+2. Simulated standby current
 ============================
 
 The standby bench ramps the supply, writes a background with real cycles,

@@ -8,16 +8,25 @@ from pathlib import Path
 
 ROWS = 16
 
-# estimated wire loads
-RBL_WIRE_FF = 20
-WBL_WIRE_FF = 15
-FOOT_PITCH_OHM = 20
+NFET = "sky130_fd_pr__nfet_01v8"
+
+# Replica gates, each as its bitcell twin: read access and both pass gates
+REPLICA_GATES = (("rep_ra", 0.42), ("rep_pg_q", 0.5), ("rep_pg_qb", 0.5))
+REPLICA_L_UM = 0.15
+DIFFUSION_UM = 0.29
+
+
+def replica_device(name, width):
+    area = width * DIFFUSION_UM
+    perimeter = 2 * (width + DIFFUSION_UM)
+    return (f"X{name:<10} rep_stub REPL  VSS  VSS  {NFET}  w={width:g} l={REPLICA_L_UM:g}  "
+            f"ad={area:.3f} as={area:.3f} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
 def column():
     rows = range(ROWS)
     ports = [f"WWL{row}" for row in rows] + [f"RWL{row}" for row in rows] + [f"RFOOT{row}" for row in rows]
-    ports += ["PRE_B", "WREN_B", "WRST_B", "D", "SO", "VDD", "VSS"]
+    ports += ["REPL", "PRE_B", "WREN_B", "WRST_B", "D", "SO", "VDD", "VSS"]
     rule = "* " + "=" * 78
     lines = [
         rule,
@@ -32,11 +41,14 @@ def column():
 
     lines += ["", "* cells"]
     for row in rows:
-        lines.append(f"Xcell{row:<3} WBL WBLB RBL WWL{row:<2} RWL{row:<2} FOOT{row:<2} VDD VSS  bitcell")
+        lines.append(f"Xcell{row:<3} WBL WBLB RBL WWL{row:<2} RWL{row:<2} RFOOT{row:<2} VDD VSS  bitcell")
 
-    lines += ["", "* one cell pitch of row foot metal"]
-    for row in rows:
-        lines.append(f"Rfoot{row:<3} RFOOT{row:<2} FOOT{row:<2} {FOOT_PITCH_OHM}")
+    # The replica cell is the word-line load of a bitcell with no storage.
+    # Its drains share one stub, so no device is a shorted dummy and LVS
+    # compares all three.
+    lines += ["", "* replica cell"]
+    for name, width in REPLICA_GATES:
+        lines.append(replica_device(name, width))
 
     lines += [
         "",
@@ -44,11 +56,6 @@ def column():
         "Xprecharge  RBL PRE_B VDD VSS  precharge",
         "Xsense      RBL SO VDD VSS  sense",
         "Xwrite      D WREN_B WRST_B WBL WBLB VDD VSS  write_driver",
-        "",
-        "* bitline wire",
-        f"Crbl   RBL   VSS  {RBL_WIRE_FF}f",
-        f"Cwbl   WBL   VSS  {WBL_WIRE_FF}f",
-        f"Cwblb  WBLB  VSS  {WBL_WIRE_FF}f",
         "",
         ".ends column",
     ]

@@ -3,7 +3,7 @@
 # jabram.py  types out the top-level netlist of the macro
 # ==============================================================================
 """Write netlist/jabram.spice: input latches, control, decoder, 16 columns,
-output latches and the word-line and foot-line wire loads."""
+output latches, and the wires of the level above the column."""
 
 import sys
 from pathlib import Path
@@ -11,15 +11,34 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 
-# wire estimates
-WORD_LINE_WIRE_FF = 15.0      # WWL and RWL across 16 columns
-FOOT_SEGMENT_OHM = 20.0       # RFOOT metal per column pitch
-FOOT_SEGMENT_FF = 1.0
-CONTROL_WIRE_FF = 10.0        # PRE_B, WREN_B, WRST_B across 16 columns
+# Drawn column, from layout/column.tcl
+COLUMN_PITCH_UM = 4.03
+WORD_LINE_WIDTH_UM = 0.23     # WWL, RWL and REPL, metal 1
+FOOT_WIDTH_UM = 0.40          # RFOOT, metal 1
+METAL1_OHM_SQ = 0.125
+
+# Row lines are chains of one segment a column; the first segment is the
+# run from the driver to column 0. Their capacitance is in the extraction.
+WORD_LINE_SEGMENT_OHM = METAL1_OHM_SQ * COLUMN_PITCH_UM / WORD_LINE_WIDTH_UM
+FOOT_SEGMENT_OHM = METAL1_OHM_SQ * COLUMN_PITCH_UM / FOOT_WIDTH_UM
+
+# Wire estimates of what is not drawn, about 0.15 fF/um
+REPL_RETURN_OHM = WORD_LINE_SEGMENT_OHM * BITS   # far end back to control
+REPL_RETURN_FF = 15.0
+CONTROL_WIRE_FF = 10.0        # PRE_B, WREN_B, WRST_B to the array
+OUTPUT_ENABLE_FF = 15.0       # OLAT, OLAT_B along 16 output latches
+INPUT_ENABLE_FF = 20.0        # LOPEN, LOPEN_B along 22 input latches
+SENSE_ROUTE_FF = 3.0          # SO to its output latch
+DATA_ROUTE_FF = 5.0           # DL from its input latch to the write driver
 
 
 def bus(name, count):
     return [f"{name}{index}" for index in range(count)]
+
+
+def chain(net, columns):
+    """Segments from the driver node to the node of every column."""
+    return [f"{net}_{bit}" for bit in range(columns)]
 
 
 def netlist():
@@ -45,41 +64,60 @@ def netlist():
     lines += [
         "",
         "* control and decoder",
-        "xcontrol CLK CEL WEL REPL RDEN WREN WREN_B PRE_B WRST_B OLAT OLAT_B "
+        "xcontrol CLK CEL WEL REPL_SENSE RDEN WREN WREN_B PRE_B WRST_B OLAT OLAT_B "
         "LOPEN LOPEN_B VDD VSS control",
         "xdecoder " + " ".join(bus("AL", 4)) + " RDEN WREN "
         + " ".join(bus("WWL", WORDS)) + " " + " ".join(bus("RWL", WORDS)) + " "
-        + " ".join(f"RFOOT{row}_0" for row in range(WORDS)) + " REPL VDD VSS row_decoder",
+        + " ".join(bus("RFOOT", WORDS)) + " REPL VDD VSS row_decoder",
     ]
 
     lines += ["", "* columns"]
     for bit in range(BITS):
-        feet = " ".join(f"RFOOT{row}_{bit}" for row in range(WORDS))
-        lines.append(f"xcolumn{bit} " + " ".join(bus("WWL", WORDS)) + " "
-                     + " ".join(bus("RWL", WORDS)) + f" {feet} PRE_B WREN_B WRST_B "
+        rows = [f"WWL{row}_{bit}" for row in range(WORDS)]
+        rows += [f"RWL{row}_{bit}" for row in range(WORDS)]
+        rows += [f"RFOOT{row}_{bit}" for row in range(WORDS)]
+        lines.append(f"xcolumn{bit} " + " ".join(rows) + f" REPL_{bit} PRE_B WREN_B WRST_B "
                      f"DL{bit} SO{bit} VDD VSS column")
 
     lines += ["", "* output latches"]
     for bit in range(BITS):
         lines.append(f"xlatch_q{bit} SO{bit} OLAT OLAT_B Q{bit} VDD VSS latch")
 
-    lines += ["", "* word-line wire"]
-    for row in range(WORDS):
-        lines.append(f"cwwl{row} WWL{row} VSS {WORD_LINE_WIRE_FF:g}f")
-        lines.append(f"crwl{row} RWL{row} VSS {WORD_LINE_WIRE_FF:g}f")
+    lines += ["", "* row-line segments"]
+    nets = [f"WWL{row}" for row in range(WORDS)] + [f"RWL{row}" for row in range(WORDS)]
+    nets.append("REPL")
+    for net in nets:
+        nodes = [net] + chain(net, BITS)
+        for index in range(BITS):
+            lines.append(f"r{nodes[index + 1].lower()} {nodes[index]} {nodes[index + 1]} "
+                         f"{WORD_LINE_SEGMENT_OHM:.3g}")
 
-    # The foot line is a chain, so the far column sees the whole drop.
-    lines += ["", "* foot-line wire"]
+    lines += ["", "* foot-line segments"]
     for row in range(WORDS):
-        for bit in range(1, BITS):
-            lines.append(f"rfoot{row}_{bit} RFOOT{row}_{bit - 1} RFOOT{row}_{bit} "
-                         f"{FOOT_SEGMENT_OHM:g}")
-        for bit in range(BITS):
-            lines.append(f"cfoot{row}_{bit} RFOOT{row}_{bit} VSS {FOOT_SEGMENT_FF:g}f")
+        nodes = [f"RFOOT{row}"] + chain(f"RFOOT{row}", BITS)
+        for index in range(BITS):
+            lines.append(f"r{nodes[index + 1].lower()} {nodes[index]} {nodes[index + 1]} "
+                         f"{FOOT_SEGMENT_OHM:.3g}")
 
-    lines += ["", "* control wire"]
+    # The replica is sensed after the last column and brought back to control.
+    lines += [
+        "",
+        "* replica return",
+        f"rrepl_return REPL_{BITS - 1} REPL_SENSE {REPL_RETURN_OHM:.3g}",
+        f"crepl_return REPL_SENSE VSS {REPL_RETURN_FF:g}f",
+    ]
+
+    lines += ["", "* control and data wire"]
     for net in ("PRE_B", "WREN_B", "WRST_B"):
         lines.append(f"c{net.lower()} {net} VSS {CONTROL_WIRE_FF:g}f")
+    for net in ("OLAT", "OLAT_B"):
+        lines.append(f"c{net.lower()} {net} VSS {OUTPUT_ENABLE_FF:g}f")
+    for net in ("LOPEN", "LOPEN_B"):
+        lines.append(f"c{net.lower()} {net} VSS {INPUT_ENABLE_FF:g}f")
+    for bit in range(BITS):
+        lines.append(f"cso{bit} SO{bit} VSS {SENSE_ROUTE_FF:g}f")
+    for bit in range(BITS):
+        lines.append(f"cdl{bit} DL{bit} VSS {DATA_ROUTE_FF:g}f")
 
     lines += ["", ".ends jabram", ""]
     return "\n".join(lines)

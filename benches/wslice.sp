@@ -1,0 +1,315 @@
+jabram write margin through the real write path, kept after restore
+* ==============================================================================
+* wslice.sp  write margin of the far column through decoder and control
+* ==============================================================================
+
+* The header, row 0 and the replica row are copied from the row decoder so
+* that only the header's source moves with the search, while the gates and
+* drivers run from VDD as in the macro. A change to those devices in the
+* decoder must be copied here.
+
+* ------------------------------------------------------------------------------
+* Supplies and parameters
+* ------------------------------------------------------------------------------
+* With search = 0 only the full-supply trial of each direction runs.
+.param    level        = {vdd}
+.param    one          = 1
+.param    search       = 1
+.csparam  supply_level = {vdd}
+.csparam  searched     = {search}
+
+* row-line segments, as netlist/jabram.py computes them from the drawn column
+.param    word_line_ohm   = 2.19
+.param    repl_return_ohm = 35
+
+vsupply   vdd        0  {vdd}
+vheader   vwl_supply 0  {level}
+
+* ------------------------------------------------------------------------------
+* Inputs through their source impedances
+* ------------------------------------------------------------------------------
+vclk      clk_src    0  pwl(0 0  2n 0  2.15n {vdd}  7n {vdd}  7.15n 0)
+vce       ce_src     0  pwl(0 0  0.5n 0  0.65n {vdd})
+vwe       we_src     0  pwl(0 0  0.5n 0  0.65n {vdd})
+vsel      sel_src    0  pwl(0 0  0.5n 0  0.65n {vdd})
+vdata     data_src   0  {vdd * one}
+
+rclk      clk_src    clk    200
+rce       ce_src     ce     1k
+rwe       we_src     we     1k
+rsel      sel_src    sel0   1k
+rdata     data_src   dl     1k
+cdl       dl         0      5f
+
+* ------------------------------------------------------------------------------
+* Control
+* ------------------------------------------------------------------------------
+.include $ROOT/netlist/column.spice
+
+xcontrol clk ce we repl_sense rden wren wren_b pre_b wrst_b olat olat_b
++        lopen lopen_b vdd 0 control
+
+* Gates of the rows, columns and latches left out, one wide device a net
+xload_rden_p    vdd  rden     vdd  vdd  sky130_fd_pr__pfet_01v8  w=32    l=0.15  ad=9.28  as=9.28  pd=64.6  ps=64.6
+xload_rden_n    0    rden     0    0    sky130_fd_pr__nfet_01v8  w=48    l=0.15  ad=13.92 as=13.92 pd=96.6  ps=96.6
+xload_wren_p    vdd  wren     vdd  vdd  sky130_fd_pr__pfet_01v8  w=30    l=0.15  ad=8.70  as=8.70  pd=60.6  ps=60.6
+xload_wren_n    vdd  wren     vdd  0    sky130_fd_pr__nfet_01v8  w=45    l=0.15  ad=13.05 as=13.05 pd=90.6  ps=90.6
+xload_wrenb_p   vdd  wren_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=30    l=0.15  ad=8.70  as=8.70  pd=60.6  ps=60.6
+xload_wrenb_n   0    wren_b   0    0    sky130_fd_pr__nfet_01v8  w=12.6  l=0.15  ad=3.65  as=3.65  pd=25.8  ps=25.8
+xload_wrst_p    vdd  wrst_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=30    l=0.15  ad=8.70  as=8.70  pd=60.6  ps=60.6
+xload_pre_p     vdd  pre_b    vdd  vdd  sky130_fd_pr__pfet_01v8  w=15    l=0.15  ad=4.35  as=4.35  pd=30.6  ps=30.6
+xload_olat_p    vdd  olat     vdd  vdd  sky130_fd_pr__pfet_01v8  w=6.72  l=0.18  ad=1.95  as=1.95  pd=14.0  ps=14.0
+xload_olat_n    0    olat     0    0    sky130_fd_pr__nfet_01v8  w=10.24 l=0.15  ad=2.97  as=2.97  pd=21.1  ps=21.1
+xload_olatb_p   vdd  olat_b   vdd  vdd  sky130_fd_pr__pfet_01v8  w=16    l=0.18  ad=4.64  as=4.64  pd=32.6  ps=32.6
+xload_olatb_n   0    olat_b   0    0    sky130_fd_pr__nfet_01v8  w=6.72  l=0.15  ad=1.95  as=1.95  pd=14.0  ps=14.0
+xload_lopen_p   vdd  lopen    vdd  vdd  sky130_fd_pr__pfet_01v8  w=9.24  l=0.18  ad=2.68  as=2.68  pd=19.1  ps=19.1
+xload_lopen_n   0    lopen    0    0    sky130_fd_pr__nfet_01v8  w=14.08 l=0.15  ad=4.08  as=4.08  pd=28.7  ps=28.7
+xload_lopenb_p  vdd  lopen_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=22    l=0.18  ad=6.38  as=6.38  pd=44.6  ps=44.6
+xload_lopenb_n  0    lopen_b  0    0    sky130_fd_pr__nfet_01v8  w=9.24  l=0.15  ad=2.68  as=2.68  pd=19.1  ps=19.1
+
+* wire as in the macro
+cpre_b    pre_b    0  10f
+cwren_b   wren_b   0  10f
+cwrst_b   wrst_b   0  10f
+colat     olat     0  15f
+colat_b   olat_b   0  15f
+clopen    lopen    0  20f
+clopen_b  lopen_b  0  20f
+
+* ------------------------------------------------------------------------------
+* Row decoder, header, row 0 and replica row
+* ------------------------------------------------------------------------------
+
+* header, source and body on the bench supply
+xheader_g_p0  header_off  rden        header_g_p0 vdd         sky130_fd_pr__pfet_01v8  w=4   l=0.15  ad=1.160  as=1.160  pd=8.58  ps=8.58
+xheader_g_p1  header_g_p0 wren        vdd         vdd         sky130_fd_pr__pfet_01v8  w=4   l=0.15  ad=1.160  as=1.160  pd=8.58  ps=8.58
+xheader_g_n0  header_off  rden        0           0           sky130_fd_pr__nfet_01v8  w=4   l=0.15  ad=1.160  as=1.160  pd=8.58  ps=8.58
+xheader_g_n1  header_off  wren        0           0           sky130_fd_pr__nfet_01v8  w=4   l=0.15  ad=1.160  as=1.160  pd=8.58  ps=8.58
+xheader       vwl         header_off  vwl_supply  vwl_supply  sky130_fd_pr__pfet_01v8  w=40  l=0.18  ad=11.600 as=11.600 pd=80.58 ps=80.58
+xdecap        0           vwl         0           0           sky130_fd_pr__nfet_01v8  w=8   l=4     ad=2.320  as=2.320  pd=16.58 ps=16.58
+
+* 31 idle row drivers on vwl
+xidle_p       0           vdd         vwl         vdd         sky130_fd_pr__pfet_01v8  w=248 l=0.15  ad=71.92  as=71.92  pd=513.98 ps=513.98
+
+* row 0
+xwg0_p0       wwl0_b      wren        vdd         vdd         sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58
+xwg0_p1       wwl0_b      sel0        vdd         vdd         sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58
+xwg0_n0       wwl0_b      wren        wg0_n0      0           sky130_fd_pr__nfet_01v8  w=3   l=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58
+xwg0_n1       wg0_n0      sel0        0           0           sky130_fd_pr__nfet_01v8  w=3   l=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58
+xwwl0_p       wwl0        wwl0_b      vwl         vdd         sky130_fd_pr__pfet_01v8  w=8   l=0.15  ad=2.320  as=2.320  pd=16.58 ps=16.58
+xwwl0_n       wwl0        wwl0_b      0           0           sky130_fd_pr__nfet_01v8  w=3   l=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58
+
+* replica row
+xrepl_g_p0    repl_b      rden        repl_g_p0   vdd         sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58
+xrepl_g_p1    repl_g_p0   wren        vdd         vdd         sky130_fd_pr__pfet_01v8  w=2   l=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58
+xrepl_g_n0    repl_b      rden        0           0           sky130_fd_pr__nfet_01v8  w=1.5 l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+xrepl_g_n1    repl_b      wren        0           0           sky130_fd_pr__nfet_01v8  w=1.5 l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+xrepl_p       repl        repl_b      vwl         vdd         sky130_fd_pr__pfet_01v8  w=8   l=0.15  ad=2.320  as=2.320  pd=16.58 ps=16.58
+xrepl_n       repl        repl_b      0           0           sky130_fd_pr__nfet_01v8  w=2   l=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------------
+* Word line 0 and replica line across 16 columns
+* ------------------------------------------------------------------------------
+rwwl0_0   wwl0     wwl0_0   {word_line_ohm}
+rwwl0_1   wwl0_0   wwl0_1   {word_line_ohm}
+rwwl0_2   wwl0_1   wwl0_2   {word_line_ohm}
+rwwl0_3   wwl0_2   wwl0_3   {word_line_ohm}
+rwwl0_4   wwl0_3   wwl0_4   {word_line_ohm}
+rwwl0_5   wwl0_4   wwl0_5   {word_line_ohm}
+rwwl0_6   wwl0_5   wwl0_6   {word_line_ohm}
+rwwl0_7   wwl0_6   wwl0_7   {word_line_ohm}
+rwwl0_8   wwl0_7   wwl0_8   {word_line_ohm}
+rwwl0_9   wwl0_8   wwl0_9   {word_line_ohm}
+rwwl0_10  wwl0_9   wwl0_10  {word_line_ohm}
+rwwl0_11  wwl0_10  wwl0_11  {word_line_ohm}
+rwwl0_12  wwl0_11  wwl0_12  {word_line_ohm}
+rwwl0_13  wwl0_12  wwl0_13  {word_line_ohm}
+rwwl0_14  wwl0_13  wwl0_14  {word_line_ohm}
+rwwl0_15  wwl0_14  wwl0_15  {word_line_ohm}
+
+rrepl_0   repl     repl_0   {word_line_ohm}
+rrepl_1   repl_0   repl_1   {word_line_ohm}
+rrepl_2   repl_1   repl_2   {word_line_ohm}
+rrepl_3   repl_2   repl_3   {word_line_ohm}
+rrepl_4   repl_3   repl_4   {word_line_ohm}
+rrepl_5   repl_4   repl_5   {word_line_ohm}
+rrepl_6   repl_5   repl_6   {word_line_ohm}
+rrepl_7   repl_6   repl_7   {word_line_ohm}
+rrepl_8   repl_7   repl_8   {word_line_ohm}
+rrepl_9   repl_8   repl_9   {word_line_ohm}
+rrepl_10  repl_9   repl_10  {word_line_ohm}
+rrepl_11  repl_10  repl_11  {word_line_ohm}
+rrepl_12  repl_11  repl_12  {word_line_ohm}
+rrepl_13  repl_12  repl_13  {word_line_ohm}
+rrepl_14  repl_13  repl_14  {word_line_ohm}
+rrepl_15  repl_14  repl_15  {word_line_ohm}
+rrepl_return  repl_15  repl_sense  {repl_return_ohm}
+crepl_return  repl_sense  0  15f
+
+* Columns 0 to 14 load the lines with their gates only. When the drawn
+* column replaces the schematic, only column 15 gains its wiring.
+xpass0    0  wwl0_0   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass1    0  wwl0_1   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass2    0  wwl0_2   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass3    0  wwl0_3   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass4    0  wwl0_4   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass5    0  wwl0_5   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass6    0  wwl0_6   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass7    0  wwl0_7   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass8    0  wwl0_8   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass9    0  wwl0_9   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass10   0  wwl0_10  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass11   0  wwl0_11  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass12   0  wwl0_12  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass13   0  wwl0_13  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass14   0  wwl0_14  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+xreplica0   0  repl_0   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica1   0  repl_1   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica2   0  repl_2   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica3   0  repl_3   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica4   0  repl_4   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica5   0  repl_5   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica6   0  repl_6   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica7   0  repl_7   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica8   0  repl_8   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica9   0  repl_9   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica10  0  repl_10  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica11  0  repl_11  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica12  0  repl_12  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica13  0  repl_13  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica14  0  repl_14  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+
+* ------------------------------------------------------------------------------
+* Column 15
+* ------------------------------------------------------------------------------
+* idle word lines low, feet at VDD as in a write
+xcolumn
++ wwl0_15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ repl_15 pre_b wren_b wrst_b dl so vdd 0  column
+cso       so  0  3f
+
+* row 0 holds the complement of the data, the other rows alternate
+.ic v(xcolumn.xcell0.q)={vdd * one}  v(xcolumn.xcell0.qb)={vdd * (1 - one)}
+.ic v(xcolumn.xcell1.q)=0            v(xcolumn.xcell1.qb)={vdd}
+.ic v(xcolumn.xcell2.q)={vdd}        v(xcolumn.xcell2.qb)=0
+.ic v(xcolumn.xcell3.q)=0            v(xcolumn.xcell3.qb)={vdd}
+.ic v(xcolumn.xcell4.q)={vdd}        v(xcolumn.xcell4.qb)=0
+.ic v(xcolumn.xcell5.q)=0            v(xcolumn.xcell5.qb)={vdd}
+.ic v(xcolumn.xcell6.q)={vdd}        v(xcolumn.xcell6.qb)=0
+.ic v(xcolumn.xcell7.q)=0            v(xcolumn.xcell7.qb)={vdd}
+.ic v(xcolumn.xcell8.q)={vdd}        v(xcolumn.xcell8.qb)=0
+.ic v(xcolumn.xcell9.q)=0            v(xcolumn.xcell9.qb)={vdd}
+.ic v(xcolumn.xcell10.q)={vdd}       v(xcolumn.xcell10.qb)=0
+.ic v(xcolumn.xcell11.q)=0           v(xcolumn.xcell11.qb)={vdd}
+.ic v(xcolumn.xcell12.q)={vdd}       v(xcolumn.xcell12.qb)=0
+.ic v(xcolumn.xcell13.q)=0           v(xcolumn.xcell13.qb)={vdd}
+.ic v(xcolumn.xcell14.q)={vdd}       v(xcolumn.xcell14.qb)=0
+.ic v(xcolumn.xcell15.q)=0           v(xcolumn.xcell15.qb)={vdd}
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+.tran 10p 11n 0 50p
+
+.control
+set num_threads=1
+save vdd wwl0_15 wrst_b xcolumn.xcell0.q xcolumn.xcell0.qb
+
+* search state, in the const plot before the first run
+let supply = supply_level
+let invalid = 0
+let direction = 0
+let written = 0
+let trial = 0
+let low = 0
+let high = 0
+let level = 0
+let kept = 0
+let write_one_mv = 0
+let write_zero_mv = 0
+let kept_after_restore = 1
+let trials = 1 + 7 * searched
+
+* The first trial is at full supply and gives the kept figure. The rest
+* bisect the part of 0.4 to 1.1 VDD that it leaves.
+while direction lt 2
+  let written = 1 - direction
+  alterparam one = $&written
+  let low = 0.4 * supply
+  let high = 1.1 * supply
+  let trial = 0
+  while trial lt trials
+    if trial eq 0
+      let level = supply
+    else
+      let level = (low + high) / 2
+    end
+    alterparam level = $&level
+    reset
+    run
+
+    * cell at its rails just before the clock edge
+    let q_before = 0.5 * supply
+    let qb_before = 0.5 * supply
+    meas tran q_before  find v(xcolumn.xcell0.q)  at=1.9n
+    meas tran qb_before find v(xcolumn.xcell0.qb) at=1.9n
+    if written eq 1
+      let invalid = invalid + (q_before lt 0.9 * supply) + (qb_before gt 0.1 * supply)
+    else
+      let invalid = invalid + (qb_before lt 0.9 * supply) + (q_before gt 0.1 * supply)
+    end
+
+    * restore on and word line off at the check
+    let wrst_end = supply
+    let wwl_end = supply
+    meas tran wrst_end find v(wrst_b)  at=10.9n
+    meas tran wwl_end  find v(wwl0_15) at=10.9n
+    let invalid = invalid + (wrst_end gt 0.1 * supply) + (wwl_end gt 0.1 * supply)
+
+    * kept: new value at its rails after the restore
+    let q_end = 0.5 * supply
+    let qb_end = 0.5 * supply
+    meas tran q_end  find v(xcolumn.xcell0.q)  at=10.9n
+    meas tran qb_end find v(xcolumn.xcell0.qb) at=10.9n
+    if written eq 1
+      let kept = (q_end lt 0.1 * supply) * (qb_end gt 0.9 * supply)
+    else
+      let kept = (qb_end lt 0.1 * supply) * (q_end gt 0.9 * supply)
+    end
+    if trial eq 0
+      let kept_after_restore = kept_after_restore * kept
+    end
+    if kept
+      let high = level
+    else
+      let low = level
+    end
+    let trial = trial + 1
+  end
+
+  if written eq 1
+    let write_one_mv = (supply - high) * 1e3
+  else
+    let write_zero_mv = (supply - high) * 1e3
+  end
+  let direction = direction + 1
+end
+
+let write_margin_mv = write_one_mv
+if write_zero_mv lt write_one_mv
+  let write_margin_mv = write_zero_mv
+end
+* figures only from valid trials
+if invalid eq 0
+  if trials gt 1
+    print write_one_mv write_zero_mv write_margin_mv
+  end
+  print kept_after_restore
+else
+  echo wslice: figures withheld because the cell was off its rails before the clock or the restore was not done at the check
+end
+.endc
+.end
