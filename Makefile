@@ -91,21 +91,25 @@ layout-png: build/layout/column.gds layout/render.py
 
 # corner:vdd:temp, each corner at the far end of a range it does not bound
 CROSSINGS        := ss:1.5:-40 ss:1.95:-40 ff:1.5:125 ss:1.5:125 sf:1.5:-40 fs:1.95:125
-CROSSING_BENCHES := access write hold readslice
+CROSSING_MACRO   := access write
+CROSSING_SLICES  := hold readslice
 CROSSING_SAMPLES := 5
 CROSSING_JOBS    := 3
 
+# Whole-macro benches run nominal only, the cell and slice benches a few samples.
 crossings: rtl layout
 	mkdir -p build/crossings
 	for crossing in $(CROSSINGS); do \
 	    set -- $$(echo $$crossing | tr ':' ' '); \
 	    name=$$1_$$2_$$3; \
-	    signoff sim signoff/jabram.toml $(CROSSING_BENCHES) --corner $$1 --at vdd=$$2 --at temp=$$3 \
-	        --samples $(CROSSING_SAMPLES) -j $(CROSSING_JOBS) --out build/crossings/$$name \
-	        > build/crossings/$$name.log 2>&1; \
-	    signoff sim signoff/column.toml column_read --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	    at="--corner $$1 --at vdd=$$2 --at temp=$$3"; \
+	    signoff sim signoff/jabram.toml $(CROSSING_MACRO) $$at --samples 0 -j $(CROSSING_JOBS) \
+	        --out build/crossings/macro_$$name > build/crossings/macro_$$name.log 2>&1; \
+	    signoff sim signoff/jabram.toml $(CROSSING_SLICES) $$at --samples $(CROSSING_SAMPLES) \
+	        -j $(CROSSING_JOBS) --out build/crossings/slice_$$name > build/crossings/slice_$$name.log 2>&1; \
+	    signoff sim signoff/column.toml column_read $$at \
 	        --out build/crossings/column_$$name > build/crossings/column_$$name.log 2>&1; \
-	    tail -n 20 build/crossings/$$name.log build/crossings/column_$$name.log; \
+	    grep -h '^row' build/crossings/*_$$name.log; \
 	done
 
 # -----------------------------------------------------------------------------

@@ -71,7 +71,8 @@ has no run yet.
      - The CI budget runs out with the pattern at six conditions and a 10 ps
        step.
      - minor
-     - Only the needed nodes saved, a maximum step of 100 ps, a ``minutes``
+     - Only the needed nodes saved, a maximum step of 100 ps (200 ps since the
+       column is extracted), a ``minutes``
        setting on the pattern bench, faults aimed at one-corner rows, and
        signoff run with ``-j 6``.
      - CPU time of the typical pattern run: the pattern bench at tt, 1.8 V and 1.35 V, took 1220 s of CPU for both runs, about 10 minutes of one thread each, against 15 minutes (schematic)

@@ -64,8 +64,9 @@ ff on the schematic.
 ----------------------------------------------------
 
 With the skewed corners placed as this kit's models have them, the write
-margin moved to fs (slow n, fast p, 1.5 V, -40 C). The column-level bench
-there gave a worst of 165 mV over 40 samples, a mean of 299 mV and a sigma of
+margin moved to fs (slow n, fast p, 1.5 V, -40 C). The column-level
+write-margin bench of the time (wmargin, a word line from a source, since
+replaced by wslice) gave there a worst of 165 mV over 40 samples (schematic), a mean of 299 mV and a sigma of
 53.5 mV, so the mean less 4.5 sigma was only 59 mV. The fast pull-up held the
 node against the slow pass gate. The pull-up was lengthened from 0.15 um to
 0.3 um, and the pass gate widened from 0.42 um to 0.5 um with the pull-down at
@@ -109,3 +110,13 @@ its drain on its source and its gate on a floating supply) and the new cell
 sizes had no entry, so it stopped. The inventory table was typed from a log
 that CI never made again, so the table, the script and its tests were removed.
 The standby bench, which CI runs, gives the current.
+
+3.5 The extracted pattern outran its time limit
+-----------------------------------------------
+
+With the extracted column and the per-column row-line chains, the pattern
+bench at tt took 21 minutes of one thread where the schematic had taken about
+7.5, and the first run was stopped at the bench's 20-minute limit. A run with
+a maximum step of 200 ps in place of 100 ps read the same 512 bits and the
+same worst unaddressed word line (9.12 mV against 9.12 mV) in 17.6 minutes.
+The bench now uses 200 ps and a 40-minute limit.

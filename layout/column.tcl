@@ -129,6 +129,21 @@ proc device {type w l x y {orient 0}} {
     }
 }
 
+# PMOS over NMOS at x, sources tapped to the row rails, drains joined in li1
+proc inverter_pair {row x y_p y_n w_p w_n} {
+    global min_l
+    device pfet $w_p $min_l $x $y_p
+    device nfet $w_n $min_l $x $y_n
+    set x_source [expr {$x - [contact_offset $min_l]}]
+    set x_drain [expr {$x + [contact_offset $min_l]}]
+    tap n $x_source [dict get $row vdd]
+    li_v $x_source $y_p [dict get $row vdd]
+    tap p $x_source [dict get $row vss]
+    li_v $x_source $y_n [dict get $row vss]
+    li_v $x_drain $y_p $y_n
+    return $x_drain
+}
+
 # ------------------------------------------------------------------------------
 # Work folder
 # ------------------------------------------------------------------------------
@@ -432,15 +447,7 @@ row_rails $select_row
 set x_mid [nor_row $select_row]
 set y_inv_p [expr {[dict get $select_row p_top] - $inv_w / 2.0}]
 set y_inv_n [expr {[dict get $select_row n_top] - $inv_w / 2.0}]
-device pfet $inv_w $min_l $col_a $y_inv_p
-device nfet $inv_w $min_l $col_a $y_inv_n
-set x_inv_source [expr {$col_a - [contact_offset $min_l]}]
-set x_inv_drain [expr {$col_a + [contact_offset $min_l]}]
-tap n $x_inv_source [dict get $select_row vdd]
-li_v $x_inv_source $y_inv_p [dict get $select_row vdd]
-tap p $x_inv_source [dict get $select_row vss]
-li_v $x_inv_source $y_inv_n [dict get $select_row vss]
-li_v $x_inv_drain $y_inv_p $y_inv_n
+set x_inv_drain [inverter_pair $select_row $col_a $y_inv_p $y_inv_n $inv_w $inv_w]
 poly_v $col_a [expr {$y_inv_p - $inv_w / 2.0 - 0.13}] [expr {$y_inv_n + $inv_w / 2.0 + 0.13}]
 
 # D in, DB to the NOR, SEL out
@@ -494,15 +501,7 @@ set y_up [expr {[dict get $bitline_row p_top] - $up_w / 2.0}]
 set y_dn [expr {[dict get $bitline_row n_top] - $dn_w / 2.0}]
 foreach {x x_bl x_pad x_gate_track} [list $col_a $x_wbl [expr {$col_a - 0.24}] $x_sel \
                                           $col_c $x_wblb [expr {$col_c - 0.24}] $x_selb] {
-    device pfet $up_w $min_l $x $y_up
-    device nfet $dn_w $min_l $x $y_dn
-    set x_source [expr {$x - [contact_offset $min_l]}]
-    set x_drain [expr {$x + [contact_offset $min_l]}]
-    tap n $x_source [dict get $bitline_row vdd]
-    li_v $x_source $y_up [dict get $bitline_row vdd]
-    tap p $x_source [dict get $bitline_row vss]
-    li_v $x_source $y_dn [dict get $bitline_row vss]
-    li_v $x_drain $y_up $y_dn
+    set x_drain [inverter_pair $bitline_row $x $y_up $y_dn $up_w $dn_w]
     mcon_at $x_drain $track2
     m1_h $track2 [expr {min($x_drain, $x_bl) - 0.145}] [expr {max($x_drain, $x_bl) + 0.145}] 0.32
     via1_at $x_bl $track2
