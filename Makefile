@@ -79,7 +79,8 @@ MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic
 layout: build/layout/column.gds
 
 build/layout/column.gds: layout/column.tcl
-	$(MAGIC) layout/column.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/column.tcl > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
 	test -s $@
 
 layout-png: build/layout/column.gds layout/render.py

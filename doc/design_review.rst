@@ -34,15 +34,16 @@ has no run yet.
        lines are below threshold, and only then do the output latch close, the
        bitlines restore and the input latches open.
      - pattern bench with 150 ps bridges and no added delay, with the peak of
-       every unaddressed word line: 512 bits at tt, ss, ff, sf and fs, worst unaddressed word line 6.0 mV at ff (schematic)
+       every unaddressed word line: 512 bits at tt, ss, ff, sf and fs, worst unaddressed word line 13.8 mV at ff, read at the far column (extracted column)
    * - R2
      - Write time misses 2 ns at ss, 1.5 V, -40 C behind a NOR3 word-line gate
        and a weak pull-up.
      - serious
      - Static NOR2 row selects settled before the edge, a NAND2 with WREN and
        one driver, own clock branches, one NMOS pull-down per write bitline,
-       pull-up sized from the ss write and sf write-ability.
-     - write bench at ss: 0.82 ns against 2 ns (schematic)
+       pull-up sized from the ss write and the write-ability at fs (slow n,
+       fast p).
+     - write bench at ss: 1.28 ns against 2 ns (extracted column)
    * - R3
      - Off periphery PMOS, not the cells, dominate standby at ff, 1.95 V,
        125 C and can exceed 25 uA.
@@ -51,7 +52,7 @@ has no run yet.
        Long or stacked PMOS off the access path, and a word-line driver supply
        header on only during an access.
      - offcurrent bench at ff, standby bench with both backgrounds:
-       pfet_01v8 at 0.18 um leaks 12.0 nA/um and nfet_01v8 0.21 nA/um; standby 12.8 uA against 25 uA (schematic)
+       pfet_01v8 at 0.18 um leaks 12.0 nA/um and nfet_01v8 0.21 nA/um; standby 9.05 uA against 25 uA (extracted column)
    * - R4
      - Restore starts while WWL is still high, so a fresh write can flip back
        through the write port.
@@ -59,14 +60,14 @@ has no run yet.
      - The replica ordering of R1, and a cell pull-down at least 1.4 times the
        pass gate.
      - pattern at ff and fs, read-back after restore in the write
-       bench: 512 bits at ff and fs, read-back 16 bits at every corner (schematic)
+       bench: 512 bits at ff and fs, read-back 16 bits at every corner (extracted column)
    * - R5
      - The sense trip sits near 0.5 VDD at ss, so the bitline must swing
        0.75 V, and the RFOOT stage was missing from the access budget.
      - minor
      - Budget with the RFOOT stage and the 0.75 V swing (3.1 ns against 5 ns).
        RFOOT runs in metal 1 or above.
-     - access bench at ss: 2.17 ns against 5 ns (schematic)
+     - access bench at ss: 2.10 ns against 5 ns (extracted column)
    * - R6
      - The CI budget runs out with the pattern at six conditions and a 10 ps
        step.
@@ -75,7 +76,7 @@ has no run yet.
        column is extracted), a ``minutes``
        setting on the pattern bench, faults aimed at one-corner rows, and
        signoff run with ``-j 6``.
-     - CPU time of the typical pattern run: the pattern bench at tt, 1.8 V and 1.35 V, took 1220 s of CPU for both runs, about 10 minutes of one thread each, against 15 minutes (schematic)
+     - CPU time of the typical pattern run: the pattern bench at tt, 1.8 V and 1.35 V, took 1220 s of CPU for both runs, about 10 minutes of one thread each, against 15 minutes (schematic). With the extracted column the six pattern runs of CI took 84.7 core-minutes, the longest 14.6 minutes, and the whole CI run 171 core-minutes
    * - R7
      - Unwritten cells start metastable from the operating point and draw
        crowbar current, or make a write time optimistic.
@@ -84,27 +85,27 @@ has no run yet.
        set by .ic on both nodes, and the measured cell is checked before the
        measured edge.
      - power, standby and write benches (write prints ``cells_ready``):
-       power, standby and write found their cells written before the measured edge at every corner run (schematic)
+       power, standby and write found their cells written before the measured edge at every corner run (extracted column)
    * - R8
      - Q shows the precharged value early in a read, so a first-crossing
        access measure reads short.
      - minor
      - The access bench reads the complement word first, takes the last Q
        crossing in the phase and checks the final level.
-     - access bench (prints ``q_settled``): Q settled at ss and tt, 2.17 ns and 1.16 ns (schematic)
+     - access bench (prints ``q_settled``): Q settled at ss and tt, 2.10 ns and 1.10 ns (extracted column)
    * - R9
      - A standby window that starts at the last edge includes the restore
        charge.
      - minor
      - The window starts at least 50 ns after the last edge and its two halves
        must agree within 5%.
-     - standby bench (prints ``halves_pct``): halves within 0.52% at ff (schematic)
+     - standby bench (prints ``halves_pct``): halves within 0.83% at ff (extracted column)
    * - R10
      - The hold budget used the wrong statistic for the worst of 40 samples.
      - minor
      - The sigma of the hold margin is bounded at 80 mV (worst of 40 lies
        about 2.4 sigma below the mean).
-     - hold bench, 40 samples at ff and ss: worst 523 mV at ff and 572 mV at ss, sigma 13 mV at both (schematic)
+     - hold bench, 40 samples at ff and ss: worst 524 mV at ff and 558 mV at ss, sigma 15 mV and 14 mV (schematic cell)
 
 2. Second reading of the plan
 =============================
@@ -130,7 +131,7 @@ built.
      - A gated check of the project's own: read, an idle cycle with CE low
        and WE high at another address, then a write elsewhere. Q and the idle
        cycle's word must stay unchanged.
-     - qhold bench at every corner: Q held and the idle cycle's word kept, 16 bits each at tt, ss, ff, sf and fs (schematic)
+     - qhold bench at every corner: Q held and the idle cycle's word kept, 16 bits each at tt, ss, ff, sf and fs (extracted column)
    * - S2
      - The controller samples Q at the falling edge that ends the read phase,
        so a macro at the 5 ns access limit leaves no setup time for a routed
@@ -141,19 +142,22 @@ built.
        Q with the 5 ns access and the measured minimum hold of Q.
      - Icarus bench with a planted falling-edge sample; flow: the planted falling-edge sample fails the Icarus case with a 9 ns Q as it must; the flow is not built yet (pending)
    * - S3
-     - Write-ability at sf is a ratio of small devices, yet only hold has
+     - Write-ability at the skewed corner is a ratio of small devices, yet only hold has
        mismatch samples.
      - moderate
-     - A fixed-seed mismatch run of a cell with its write driver at sf,
-       1.5 V, -40 C, gated at a sigma level suited to 256 cells.
-     - wmargin bench: worst of 40 is 498 mV, sigma over mean 0.082 against 0.222 at sf (schematic)
+     - A fixed-seed mismatch run of a cell with its write driver, gated at a
+       sigma level suited to 256 cells. It first ran at sf, 1.5 V, -40 C,
+       which in this kit is fast n, slow p and so the easiest corner for a
+       write (worst of 40 498 mV). It now runs at fs, slow n, fast p (V1, V2).
+     - wslice bench at fs, 40 samples: worst 366 mV, sigma over mean 0.075
+       against 0.222
    * - S4
      - Standby with CLK stopped high and CE low is promised but not measured,
        and the word-line header and bitline restore would follow CLK alone.
      - moderate
      - The header is on, and precharge and restore are off, only when the
        latched CE is high. Standby is measured with CLK stopped low and high.
-     - standby bench, four windows: 12.81 uA stopped high against 12.00 uA stopped low, every RBL, WBL and WBLB at VDD in all four windows (schematic)
+     - standby bench, four windows: 9.05 uA stopped high against 8.25 uA stopped low, every RBL, WBL and WBLB at VDD in all four windows (extracted column)
 
 3. Review of the first landed circuit
 =====================================
@@ -207,15 +211,16 @@ last column, on the extracted column unless marked schematic.
        lines, and is sensed after column 15. Word lines, RFOOT and REPL are
        chains of per-column segments.
      - qhold bench at every corner, gated: highest word line at column 15 at
-       most 0.078% of VDD when the output latch closes, 0.42% when the
-       restore starts and 0.54% when the input latches open, output latch
-       hold slack at least 0.222 ns, each at ff (schematic).
+       most 0.039% of VDD when the output latch closes (ff), 0.149% when
+       the restore starts (ff) and 0.213% when the input latches open (ss),
+       output latch hold slack at least 0.333 ns (ff).
    * - V4
      - The read foot's resistance was a guess that extraction does not see.
      - serious
      - RFOOT is metal 1, 0.40 um wide, so 1.26 ohm a column pitch, kept in
        the level above the column.
-     - access bench at tt: far column's foot at most 116 mV during the read.
+     - access bench: far column's foot at most 61 mV during the read at ss
+       and 116 mV at tt.
    * - V5
      - Two discharging neighbour RBLs could pull a held RBL down.
      - moderate
@@ -227,15 +232,15 @@ last column, on the extracted column unless marked schematic.
      - moderate
      - The leak bench also simulates a copy of the far column with every foot
        grounded and prints its droop.
-     - leak bench at ff: 15.5 mV droop, 15.8 mV on the grounded copy
-       (schematic). The keeper holds both, so the droop is coupling and the
-       bench does not tell the two apart.
+     - leak bench at ff: 8.2 mV droop, 9.9 mV on the grounded copy. The
+       keeper holds both, so the droop is coupling and the bench does not
+       tell the two apart.
    * - V7
      - The supply-current bench never changed the address.
      - moderate
      - It alternates words 5 and 10, which differ in all four address bits,
        holding complementary words.
-     - power bench at tt: 0.120 mA against 0.4 mA (schematic).
+     - power bench at tt: 0.158 mA against 0.4 mA.
    * - V8
      - REPL, the latch enables, the sense outputs and the data routes had no
        wire load, and the header supply had no decoupling.
@@ -246,7 +251,7 @@ last column, on the extracted column unless marked schematic.
 
 Mismatch on the read path is run on a column-level slice, the far column at
 the end of its row lines with the row driver, control, 15 nearer read stacks
-on the same foot and the output latch (readslice bench, 20 samples each):
+on the same foot and the output latch (readslice bench, 10 samples each):
 the read takes at most 2.63 ns at ss, and the bitline margin is at least
 790 mV at ff and 895 mV at sf, the corner of the weak keeper.
 

@@ -12,8 +12,9 @@ jabram standby leakage budget
 Standby at fast, 1.95 V, 125 C is set by the devices that are off with the
 full supply across them, so the budget counts off width, not blocks. The
 offcurrent bench measures the drain current of one device with its gate on
-its source and 1.95 V across it, at every width and length used in the
-macro. The table gives a few of its figures (offcurrent bench, ff, kit
+its source and 1.95 V across it, at the widths and lengths of the first
+macro (the cell's later 0.3 um pull-up and 0.5 um and 0.75 um NMOS are not
+among them). The table gives a few of its figures (offcurrent bench, ff, kit
 models).
 
 =========  ======  ======  ==============
@@ -37,8 +38,9 @@ The pfet_01v8 at the minimum length of 0.15 um leaks between 36 nA/um and
 195 nA/um, far above the nfet_01v8 and above the pfet at 0.18 um, and the
 figures move with width because the kit's models are binned. Every PMOS that
 is off in standby and off the access path is therefore 0.18 um long or
-longer, and the minimum length is kept only where an access needs it: the cell
-pull-ups, the sense inverters and the write-bitline restore.
+longer, and the minimum length is kept only where an access needs it: the sense
+inverters and the write-bitline restore. The cell pull-ups are 0.3 um long for
+the write margin at fs, which also cuts their leakage.
 
 2. Simulated standby current
 ============================
@@ -46,19 +48,19 @@ pull-ups, the sense inverters and the write-bitline restore.
 The standby bench ramps the supply, writes a background with real cycles,
 reads the opposite word so that every Q holds the opposite value, and stops
 the clock first low and then high with CE low. Each 40 ns window starts 50 ns
-after the last edge. The table gives the result (standby bench, ff,
-schematic).
+after the last edge. The table gives the result (standby bench, ff, extracted
+column, CI run of commit 67538f6).
 
 ==============  ==========  ===========
 Background      Clock stop  IDD (uA)
 ==============  ==========  ===========
-0x0000          low         12.00
-0x0000          high        12.81
-0xFFFF          low         11.88
-0xFFFF          high        12.72
+0x0000          low         8.25
+0x0000          high        9.05
+0xFFFF          low         8.18
+0xFFFF          high        9.03
 ==============  ==========  ===========
 
-The two halves of every window agree within 0.52%, and every measured cell
+The two halves of every window agree within 0.83%, and every measured cell
 and Q held its value. The clock stopped high draws 0.8 uA more than stopped
 low, and that difference was not broken down by device. The word-line header
 is switched by RDEN and WREN, and the precharge and restore gates take the
@@ -66,5 +68,5 @@ latched CE, so with CE low and the clock high the word lines stay low and
 every bitline stays held at VDD. The bench checks the measured cells, Q, and
 the RBL, WBL and WBLB of every column at the start and end of each window,
 and all of them held.
-The worst figure of 12.81 uA is below the specification's 25 uA with 12 uA
+The worst figure of 9.05 uA is below the specification's 25 uA with 16 uA
 to spare.

@@ -20,11 +20,12 @@ The diagram shows the signal flow of one access.
   | 2 x 2:4 NAND |<--+----| RDEN WREN, own clock branches     |
   | 16 NOR2 sel  |   |    | PRE_B WRST_B OLAT LOPEN           |
   | NAND2 + drv  |---+--->| ordered by the replica row REPL   |
-  | replica row  |   |    +--+--------------------------------+
-  +--+-----------+   |       |
-     | WWL RWL RFOOT | D     | phases
-  +--v---------------v-------v--------------------------------+
-  | 16 x column: write_driver, 16 x bitcell, precharge, sense |
+  | replica drv  |   |    +--+-----------------------------^--+
+  +--+-----------+   |       |                             |
+     | WWL RWL RFOOT REPL    | phases           REPL_SENSE |
+  +--v---------------v-------v-----------------------------+--+
+  | 16 x column: write_driver, 16 x bitcell, replica cell,    |
+  | precharge, sense (drawn in Magic, extracted)              |
   +--+--------------------------------------------------------+
      | SO[15:0]
   +--v------------------------------+
@@ -32,7 +33,7 @@ The diagram shows the signal flow of one access.
   +---------------------------------+
 ```
 
-CLK high is the access phase and CLK low the precharge phase. The row select is decoded from the latched address before the rising edge, and the clock enters each row only at its last NAND2, through RDEN or WREN. At the falling edge RDEN and WREN fall first, and the replica row tells control when every word line is below threshold. Only then does the output latch close, do the bitlines restore and do the input latches open. Inputs may therefore change from the falling edge on.
+CLK high is the access phase and CLK low the precharge phase. The row select is decoded from the latched address before the rising edge, and the clock enters each row only at its last NAND2, through RDEN or WREN. At the falling edge RDEN and WREN fall first, and the replica row tells control when every word line is below threshold. Only then does the output latch close, do the bitlines restore and do the input latches open. Inputs may therefore change from the falling edge on. The replica line runs through a replica cell in every column (the three word-line gates of a bitcell, with no storage) in the same metal 1 as the word lines, and control senses it after the last column. Word lines, RFOOT and the replica line are chains of one segment a column, with the resistance of the drawn metal (2.19 ohm a segment for the 0.23 um lines, 1.26 ohm for the 0.40 um RFOOT).
 
 ## 2. Interface
 
@@ -54,43 +55,84 @@ The march self-test controller `jabram_bist` drives the macro in the pattern ben
 
 ## 3. Results
 
-The table gives each figure with the run that made it: bench, corner and netlist. All figures come from the schematic with estimated wire loads; the column is not drawn yet, so no figure is extracted. The full list of open rows is `signoff/pending`.
+The table gives each figure of the CI run of `signoff run signoff/jabram.toml` on commit 67538f6 in a clean clone, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. The full list of open rows is `signoff/pending`.
 
 | Row | Figure | Limit | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
-| pattern_typical | 512 bits | at least 512 | pattern | tt | schematic |
-| pattern | 512 bits at each corner | at least 512, extracted column | pattern | tt ss ff sf fs | schematic |
-| read_access | 2.17 ns | at most 5, extracted | access | ss | schematic |
-| hold_margin | 523 mV, worst of 40 | at least 250 | hold | ff and ss at 1.5 V, 125 C | schematic |
-| rbl_margin | 849 mV (6 mV droop to a 1095 mV static trip) | at least 150, extracted | leak | ff | schematic |
-| write_time | 0.82 ns | at most 2, extracted | write | ss | schematic |
-| standby_current | 12.8 uA | at most 25 | standby | ff | schematic |
-| supply_current | 0.127 mA | at most 0.4 | power | tt | schematic |
+| pattern_typical | 512 bits | at least 512 | pattern | tt | extracted column |
+| pattern | 512 bits at each corner | at least 512 | pattern | tt ss ff sf fs | extracted column |
+| read_access | 2.10 ns | at most 5 | access | ss | extracted column |
+| hold_margin | 524 mV, worst of 40 | at least 250 | hold | ff and ss at 1.5 V, 125 C | schematic cell |
+| rbl_margin | 847 mV (8.2 mV droop to a 1095 mV static trip) | at least 150 | leak | ff | extracted column |
+| write_time | 1.28 ns | at most 2 | write | ss | extracted column |
+| standby_current | 9.05 uA | at most 25 | standby | ff | extracted column |
+| supply_current | 0.158 mA | at most 0.4 | power | tt | extracted column |
 | reset_unknown | 0 bits | at most 0 | reset | none (Icarus) | RTL |
-| access_typical (stretch) | 1.16 ns | at most 3 | access | tt | schematic |
-| pattern_low_supply (stretch) | 512 bits | at least 512 | pattern | tt at 1.35 V | schematic |
-| q_hold | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | schematic |
-| ce_blocks_write | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | schematic |
-| write_readback | 16 bits at each corner | at least 16 | write | tt ss ff sf fs | schematic |
-| write_margin | 498 mV, worst of 40 | at least 0 | wmargin | sf | schematic |
-| write_margin_spread | 0.082 | at most 0.222 | wmargin | sf, 40 samples | schematic |
-| standby_bitlines | 1 (every RBL, WBL and WBLB at VDD) | at least 1 | standby | ff | schematic |
+| access_typical (stretch) | 1.10 ns | at most 3 | access | tt | extracted column |
+| pattern_low_supply (stretch) | 512 bits | at least 512 | pattern | tt at 1.35 V | extracted column |
+| column_area (reported) | 478.7 um2 | none | lvs of the column | none | layout |
+| q_hold | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | extracted column |
+| ce_blocks_write | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | extracted column |
+| write_readback | 16 bits at each corner, after a 0x0000 read | at least 16 | write | tt ss ff sf fs | extracted column |
+| write_margin | 366 mV, worst of 40 | at least 0 | wslice | fs | extracted column |
+| write_margin_spread | 0.075 | at most 0.222 | wslice | fs, 40 samples | extracted column |
+| write_kept_hot | 40 of 40 samples kept after the restore | at least 1 each | wslice | ff, 40 samples | extracted column |
+| standby_bitlines | 1 (every RBL, WBL and WBLB at VDD) | at least 1 | standby | ff | extracted column |
+| wl_at_olat_close | 0.039% of VDD, worst corner ff | at most 10% | qhold | tt ss ff sf fs | extracted column |
+| wl_at_restore | 0.149% of VDD, worst corner ff | at most 10% | qhold | tt ss ff sf fs | extracted column |
+| wl_at_lopen | 0.213% of VDD, worst corner ss | at most 10% | qhold | tt ss ff sf fs | extracted column |
+| olat_hold_slack | 0.333 ns, worst corner ff | at least 0 | qhold | tt ss ff sf fs | extracted column |
+| slice_read_access | 2.63 ns, worst of 10 | at most 5 | readslice | ss, 10 samples | extracted column |
+| slice_rbl_margin | 790 mV, worst of 10 | at least 150 | readslice | ff, 10 samples | extracted column |
+| slice_rbl_margin_weak_keeper | 895 mV, worst of 10 | at least 150 | readslice | sf, 10 samples | extracted column |
 
-The rows model_access, march_failures, march_reads, setup_slack, hold_slack and route_violations are not measured yet, because the macro model, the March C- bench and the controller's flow are not built. The rows that the specification gives on the extracted column (pattern, read_access, rbl_margin, write_time) are met on the schematic only, and column_area waits for the drawn column.
+The rows model_access, march_failures, march_reads, setup_slack, hold_slack and route_violations are not measured yet, because the macro model, the March C- bench and the controller's flow are not built.
 
-The worst unaddressed word line in the pattern bench rose by 6.0 mV (ff). The hold margin ranged from 523 mV to 579 mV at ff and from 572 mV to 625 mV at ss. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um), and the standby leakage inventory is in `doc/standby_leakage.rst`.
+The write margin at fs has a mean of 450 mV and a sigma of 33.9 mV over its 40 samples, so the mean less 4.5 sigma (the point that 256 cells with at most 0.1% of macros failing need) is 298 mV. The worst unaddressed word line in the pattern bench, read at the far column, rose by 13.8 mV (ff). The far column's RFOOT rose to 61 mV during the read at ss and 116 mV at tt (access bench). A copy of the far column with every read foot grounded drooped 9.9 mV in the leak bench at ff against 8.2 mV for the real column, because the keeper holds both, so the droop is coupling. The hold margin ranged from 524 mV to 593 mV at ff and from 558 mV to 624 mV at ss. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um). The block benches at the crossings of the ranges are in doc/crossings.rst, and every one of them met its row.
+
+The corners are locked as below. In this kit's models fs is the slow-n, fast-p corner and sf the fast-n, slow-p one, so fs bounds write-ability at the low supply and cold, and sf bounds bitline leakage against the weak p keeper at the high supply and hot.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 25 C | typical |
+| ss | ss | 1.5 V | -40 C | high |
+| ff | ff | 1.95 V | 125 C | low |
+| sf | sf (fast n, slow p) | 1.95 V | 125 C | typical |
+| fs | fs (slow n, fast p) | 1.5 V | -40 C | typical |
+
+The drawn column is 4.03 um wide at its pitch and 116.9 um tall. It holds the 16 cells at a 5.88 um pitch (23.7 um2 a cell), the replica row above them, and the precharge, the sense and the write driver below them ([doc/column_layout.png](doc/column_layout.png)). It passes Magic's full rules and KLayout's deck with no error and matches its schematic in LVS (149 devices, 56 ports). Word lines, the replica line and RFOOT run in metal 1 across the column, the bitlines in metal 2 in the order WBL, RBL, VSS, VDD, WBLB. Its wiring capacitance is 172.5 fF, of which RBL takes about 22 fF.
+
+The CI run took 24.6 minutes of wall time with `-j 8` on 8 cores and 171 core-minutes in all. The table gives the core-minutes of each bench in that run, from its run folders.
+
+| Bench | Runs | Core-minutes | Longest run (min) |
+|---|---|---|---|
+| pattern | 6 | 84.7 | 14.6 |
+| wslice | 80 | 15.2 | 0.4 |
+| write | 5 | 14.7 | 3.0 |
+| qhold | 5 | 13.8 | 3.2 |
+| readslice | 30 | 12.3 | 0.5 |
+| standby | 1 | 12.2 | 12.2 |
+| power | 1 | 6.8 | 6.8 |
+| access | 2 | 5.1 | 2.6 |
+| leak | 1 | 5.1 | 5.1 |
+| faults (write at ss, reset) | 2 | about 3 | 2.5 |
+| hold, offcurrent, reset, column | 87 | under 2 | under 0.1 |
+
+A whole-macro run peaks at 2.6 GB (pattern at tt, measured with /usr/bin/time). On a 2-core machine the same work takes about 90 minutes.
 
 ## 4. Use
 
-The tools that the project needs are `signoff` (the sign-off command, which must be installed on the machine), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3 with numpy and pytest, GNU make and patch, and the SKY130 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The tools that the project needs are `signoff` (the sign-off command, which must be installed on the machine), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout for the column, Python 3 with numpy and pytest, GNU make and patch, and the SKY130 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 The main job, the 64-cycle pattern of the whole macro at the typical corner, runs with
 
-    make rtl && signoff sim signoff/jabram.toml pattern --corner tt
+    make all && signoff sim signoff/jabram.toml pattern --corner tt
 
-The build and the tests, which `.ci/run` calls before it runs `signoff run` on every configuration in `signoff/`, run with
+`make all` builds the controller for d_cosim and the column layout (`make layout`, build/layout/column.gds). The build and the tests, which `.ci/run` calls before it runs `signoff run` on every configuration in `signoff/`, run with
 
     make test
+
+`make layout-png` draws doc/column_layout.png with the klayout module of `$PYTHON_EXE`, and `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst). `.ci/run` gives signoff one job a core, and no more jobs than the free memory holds at 2.6 GB each, the peak of a whole-macro run.
 
 ## 5. Repository
 
@@ -100,12 +142,13 @@ The folders hold the following.
 |---|---|
 | cells/ | one leaf block a file, and the script that types out the row decoder |
 | netlist/ | column and top level, with the scripts that type them out |
+| layout/ | the Magic script of the column and its PNG renderer |
 | benches/ | ngspice decks, and the script that types out their pin vectors |
 | rtl/ | the march controller and its d_cosim wrapper |
 | tb/ | Icarus testbenches of the controller |
 | scripts/ | Python measurement code |
 | tests/ | pytest tests, their cases and the planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design failures and the standby leakage inventory |
+| signoff/ | the locked limits, the macro and column configurations and the pending list |
+| doc/ | design review, design failures, crossings, standby leakage and the column plot |
 
-The files `cells/row_decoder.spice`, `netlist/column.spice`, `netlist/jabram.spice` and `benches/*.vec` are generated by the scripts beside them and are committed with them; `make test` checks that they are up to date. Every other netlist and deck is hand-written.
+The files `cells/row_decoder.spice`, `netlist/column.spice`, `netlist/jabram.spice` and `benches/*.vec` are generated by the scripts beside them and are committed with them; `make test` checks that they are up to date. `doc/column_layout.png` is drawn by `layout/render.py`. Every other netlist and deck is hand-written, and the column layout is drawn by `layout/column.tcl` at build time and never committed.
