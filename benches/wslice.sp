@@ -21,6 +21,7 @@ jabram write margin through the real write path, kept after restore
 * row-line segments, as netlist/jabram.py computes them from the drawn column
 .param    word_line_ohm   = 2.19
 .param    repl_return_ohm = 35
+.param    segment_cap     = 1.1f
 
 vsupply   vdd        0  {vdd}
 vheader   vwl_supply 0  {level}
@@ -146,39 +147,70 @@ rrepl_15  repl_14  repl_15  {word_line_ohm}
 rrepl_return  repl_15  repl_sense  {repl_return_ohm}
 crepl_return  repl_sense  0  15f
 
-* Columns 0 to 14 load the lines with their gates only. When the drawn
-* column replaces the schematic, only column 15 gains its wiring.
-xpass0    0  wwl0_0   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass1    0  wwl0_1   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass2    0  wwl0_2   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass3    0  wwl0_3   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass4    0  wwl0_4   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass5    0  wwl0_5   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass6    0  wwl0_6   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass7    0  wwl0_7   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass8    0  wwl0_8   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass9    0  wwl0_9   0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass10   0  wwl0_10  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass11   0  wwl0_11  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass12   0  wwl0_12  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass13   0  wwl0_13  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
-xpass14   0  wwl0_14  0  0  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Columns 0 to 14 load the lines with their gates (both pass gates, and the
+* three replica gates) and with the wire of their own segment from the
+* column's extraction. Column 15 is the extracted column itself.
+cwwl0_0   wwl0_0   0  {segment_cap}
+cwwl0_1   wwl0_1   0  {segment_cap}
+cwwl0_2   wwl0_2   0  {segment_cap}
+cwwl0_3   wwl0_3   0  {segment_cap}
+cwwl0_4   wwl0_4   0  {segment_cap}
+cwwl0_5   wwl0_5   0  {segment_cap}
+cwwl0_6   wwl0_6   0  {segment_cap}
+cwwl0_7   wwl0_7   0  {segment_cap}
+cwwl0_8   wwl0_8   0  {segment_cap}
+cwwl0_9   wwl0_9   0  {segment_cap}
+cwwl0_10  wwl0_10  0  {segment_cap}
+cwwl0_11  wwl0_11  0  {segment_cap}
+cwwl0_12  wwl0_12  0  {segment_cap}
+cwwl0_13  wwl0_13  0  {segment_cap}
+cwwl0_14  wwl0_14  0  {segment_cap}
+crepl_0    repl_0    0  {segment_cap}
+crepl_1    repl_1    0  {segment_cap}
+crepl_2    repl_2    0  {segment_cap}
+crepl_3    repl_3    0  {segment_cap}
+crepl_4    repl_4    0  {segment_cap}
+crepl_5    repl_5    0  {segment_cap}
+crepl_6    repl_6    0  {segment_cap}
+crepl_7    repl_7    0  {segment_cap}
+crepl_8    repl_8    0  {segment_cap}
+crepl_9    repl_9    0  {segment_cap}
+crepl_10   repl_10   0  {segment_cap}
+crepl_11   repl_11   0  {segment_cap}
+crepl_12   repl_12   0  {segment_cap}
+crepl_13   repl_13   0  {segment_cap}
+crepl_14   repl_14   0  {segment_cap}
+xpass0    0  wwl0_0   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass1    0  wwl0_1   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass2    0  wwl0_2   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass3    0  wwl0_3   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass4    0  wwl0_4   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass5    0  wwl0_5   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass6    0  wwl0_6   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass7    0  wwl0_7   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass8    0  wwl0_8   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass9    0  wwl0_9   0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass10   0  wwl0_10  0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass11   0  wwl0_11  0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass12   0  wwl0_12  0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass13   0  wwl0_13  0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
+xpass14   0  wwl0_14  0  0  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.290 as=0.290 pd=2.58 ps=2.58
 
-xreplica0   0  repl_0   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica1   0  repl_1   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica2   0  repl_2   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica3   0  repl_3   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica4   0  repl_4   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica5   0  repl_5   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica6   0  repl_6   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica7   0  repl_7   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica8   0  repl_8   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica9   0  repl_9   0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica10  0  repl_10  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica11  0  repl_11  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica12  0  repl_12  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica13  0  repl_13  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
-xreplica14  0  repl_14  0  0  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15  ad=0.365 as=0.365 pd=3.1 ps=3.1
+xreplica0   0  repl_0   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica1   0  repl_1   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica2   0  repl_2   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica3   0  repl_3   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica4   0  repl_4   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica5   0  repl_5   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica6   0  repl_6   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica7   0  repl_7   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica8   0  repl_8   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica9   0  repl_9   0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica10  0  repl_10  0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica11  0  repl_11  0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica12  0  repl_12  0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica13  0  repl_13  0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
+xreplica14  0  repl_14  0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 as=0.412 pd=3.42 ps=3.42
 
 * ------------------------------------------------------------------------------
 * Column 15

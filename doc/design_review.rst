@@ -149,7 +149,7 @@ built.
        sigma level suited to 256 cells. It first ran at sf, 1.5 V, -40 C,
        which in this kit is fast n, slow p and so the easiest corner for a
        write (worst of 40 498 mV). It now runs at fs, slow n, fast p (V1, V2).
-     - wslice bench at fs, 40 samples: worst 366 mV, sigma over mean 0.075
+     - wslice bench at fs, 40 samples: worst 366 mV, sigma over mean 0.070
        against 0.222
    * - S4
      - Standby with CLK stopped high and CE low is promised but not measured,
@@ -186,8 +186,8 @@ last column, on the extracted column unless marked schematic.
      - Cell pull-up lengthened to 0.3 um, pass gate widened to 0.5 um and
        pull-down to 0.75 um, so the pull-down stays 1.5 times the pass gate.
        The column grew from 3.80 um to 4.03 um wide.
-     - wslice bench at fs, 40 samples: worst 366 mV, mean 450 mV, sigma
-       34 mV, mean less 4.5 sigma 298 mV. Trade: write bench at ss 1.28 ns
+     - wslice bench at fs, 40 samples: worst 366 mV, mean 447 mV, sigma
+       31 mV, mean less 4.5 sigma 307 mV. Trade: write bench at ss 1.28 ns
        against 2 ns, hold bench worst of 40 at ff 524 mV (schematic cell),
        column area 479 um2 against 432 um2 before.
    * - V2

@@ -120,3 +120,21 @@ bench at tt took 21 minutes of one thread where the schematic had taken about
 a maximum step of 200 ps in place of 100 ps read the same 512 bits and the
 same worst unaddressed word line (9.12 mV against 9.12 mV) in 17.6 minutes.
 The bench now uses 200 ps and a 40-minute limit.
+
+3.6 Bench slips met while the slices and order rows were written
+----------------------------------------------------------------
+
+The first access run with the far foot measure was voided, because its window
+ended at the falling clock edge while RWL at column 15 was still high, so the
+measure of its fall found nothing. The window now ends 8 ns after the rising
+edge. The first readslice run stopped on ``unknown subckt column``, because
+the deck did not include the column netlist. Its next run stopped on a cell
+probe built in a loop, which signoff does not rename for the extraction, so
+every column probe of that deck is written out in full. The slice decks first
+carried the wire segments of an earlier column pitch, and a sample run was
+stopped when the top level changed. The segments are now ``.param`` values
+that a test compares with the top-level script. The wslice bench's ``--at
+search=0`` was refused until the deck used the parameter by name. The slice's
+nearer columns still carried the pass and replica gates of the first cell
+after the cell was resized, and had no wire on their segments. Both were
+brought to the drawn cell and its extraction.

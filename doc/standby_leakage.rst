@@ -49,7 +49,7 @@ The standby bench ramps the supply, writes a background with real cycles,
 reads the opposite word so that every Q holds the opposite value, and stops
 the clock first low and then high with CE low. Each 40 ns window starts 50 ns
 after the last edge. The table gives the result (standby bench, ff, extracted
-column, CI run of commit 67538f6).
+column, `.ci/run` in a clean clone).
 
 ==============  ==========  ===========
 Background      Clock stop  IDD (uA)

@@ -11,16 +11,18 @@ ROWS = 16
 NFET = "sky130_fd_pr__nfet_01v8"
 
 # Replica gates, each as its bitcell twin: read access and both pass gates
-REPLICA_GATES = (("rep_ra", 0.42), ("rep_pg_q", 0.5), ("rep_pg_qb", 0.5))
+REPLICA_GATES = (("rep_ra", 0.42, "as the read access gate"),
+                 ("rep_pg_q", 0.5, "as the pass gate"),
+                 ("rep_pg_qb", 0.5, "as the pass gate"))
 REPLICA_L_UM = 0.15
 DIFFUSION_UM = 0.29
 
 
-def replica_device(name, width):
+def replica_device(name, width, reason):
     area = width * DIFFUSION_UM
     perimeter = 2 * (width + DIFFUSION_UM)
     return (f"X{name:<10} rep_stub REPL  VSS  VSS  {NFET}  w={width:g} l={REPLICA_L_UM:g}  "
-            f"ad={area:.3f} as={area:.3f} pd={perimeter:.4g} ps={perimeter:.4g}")
+            f"ad={area:.3f} as={area:.3f} pd={perimeter:.4g} ps={perimeter:.4g}  $ {reason}")
 
 
 def column():
@@ -47,8 +49,8 @@ def column():
     # Its drains share one stub, so no device is a shorted dummy and LVS
     # compares all three.
     lines += ["", "* replica cell"]
-    for name, width in REPLICA_GATES:
-        lines.append(replica_device(name, width))
+    for name, width, reason in REPLICA_GATES:
+        lines.append(replica_device(name, width, reason))
 
     lines += [
         "",

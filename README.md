@@ -55,7 +55,7 @@ The march self-test controller `jabram_bist` drives the macro in the pattern ben
 
 ## 3. Results
 
-The table gives each figure of the CI run of `signoff run signoff/jabram.toml` on commit 67538f6 in a clean clone, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. The full list of open rows is `signoff/pending`.
+The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ran it in a clean clone of this tree, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. The full list of open rows is `signoff/pending`.
 
 | Row | Figure | Limit | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The table gives each figure of the CI run of `signoff run signoff/jabram.toml` o
 | ce_blocks_write | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | extracted column |
 | write_readback | 16 bits at each corner, after a 0x0000 read | at least 16 | write | tt ss ff sf fs | extracted column |
 | write_margin | 366 mV, worst of 40 | at least 0 | wslice | fs | extracted column |
-| write_margin_spread | 0.075 | at most 0.222 | wslice | fs, 40 samples | extracted column |
+| write_margin_spread | 0.070 | at most 0.222 | wslice | fs, 40 samples | extracted column |
 | write_kept_hot | 40 of 40 samples kept after the restore | at least 1 each | wslice | ff, 40 samples | extracted column |
 | standby_bitlines | 1 (every RBL, WBL and WBLB at VDD) | at least 1 | standby | ff | extracted column |
 | wl_at_olat_close | 0.039% of VDD, worst corner ff | at most 10% | qhold | tt ss ff sf fs | extracted column |
@@ -88,7 +88,7 @@ The table gives each figure of the CI run of `signoff run signoff/jabram.toml` o
 
 The rows model_access, march_failures, march_reads, setup_slack, hold_slack and route_violations are not measured yet, because the macro model, the March C- bench and the controller's flow are not built.
 
-The write margin at fs has a mean of 450 mV and a sigma of 33.9 mV over its 40 samples, so the mean less 4.5 sigma (the point that 256 cells with at most 0.1% of macros failing need) is 298 mV. The worst unaddressed word line in the pattern bench, read at the far column, rose by 13.8 mV (ff). The far column's RFOOT rose to 61 mV during the read at ss and 116 mV at tt (access bench). A copy of the far column with every read foot grounded drooped 9.9 mV in the leak bench at ff against 8.2 mV for the real column, because the keeper holds both, so the droop is coupling. The hold margin ranged from 524 mV to 593 mV at ff and from 558 mV to 624 mV at ss. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um). The block benches at the crossings of the ranges are in doc/crossings.rst, and every one of them met its row.
+The write margin at fs has a mean of 447 mV and a sigma of 31.2 mV over its 40 samples, so the mean less 4.5 sigma (the point that 256 cells with at most 0.1% of macros failing need) is 307 mV. The worst unaddressed word line in the pattern bench, read at the far column, rose by 13.8 mV (ff). The far column's RFOOT rose to 61 mV during the read at ss and 116 mV at tt (access bench). A copy of the far column with every read foot grounded drooped 9.9 mV in the leak bench at ff against 8.2 mV for the real column, because the keeper holds both, so the droop is coupling. The hold margin ranged from 524 mV to 593 mV at ff and from 558 mV to 624 mV at ss. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um). The block benches at the crossings of the ranges are in doc/crossings.rst, and every one of them met its row.
 
 The corners are locked as below. In this kit's models fs is the slow-n, fast-p corner and sf the fast-n, slow-p one, so fs bounds write-ability at the low supply and cold, and sf bounds bitline leakage against the weak p keeper at the high supply and hot.
 
