@@ -76,7 +76,7 @@ has no run yet.
        column is extracted), a ``minutes``
        setting on the pattern bench, faults aimed at one-corner rows, and
        signoff run with ``-j 6``.
-     - CPU time of the typical pattern run: the pattern bench at tt, 1.8 V and 1.35 V, took 1220 s of CPU for both runs, about 10 minutes of one thread each, against 15 minutes (schematic). With the extracted column the six pattern runs of CI took 84.7 core-minutes, the longest 14.6 minutes, and the whole CI run 171 core-minutes
+     - CPU time of the typical pattern run: the pattern bench at tt, 1.8 V and 1.35 V, took 1220 s of CPU for both runs, about 10 minutes of one thread each, against 15 minutes (schematic). With the extracted column the six pattern runs of CI took 74.3 core-minutes, the longest 13.1 minutes, and the whole CI run 151 core-minutes
    * - R7
      - Unwritten cells start metastable from the operating point and draw
        crowbar current, or make a write time optimistic.

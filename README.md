@@ -102,23 +102,23 @@ The corners are locked as below. In this kit's models fs is the slow-n, fast-p c
 
 The drawn column is 4.03 um wide at its pitch and 116.9 um tall. It holds the 16 cells at a 5.88 um pitch (23.7 um2 a cell), the replica row above them, and the precharge, the sense and the write driver below them ([doc/column_layout.png](doc/column_layout.png)). It passes Magic's full rules and KLayout's deck with no error and matches its schematic in LVS (149 devices, 56 ports). Word lines, the replica line and RFOOT run in metal 1 across the column, the bitlines in metal 2 in the order WBL, RBL, VSS, VDD, WBLB. Its wiring capacitance is 172.5 fF, of which RBL takes about 22 fF.
 
-The CI run took 24.6 minutes of wall time with `-j 8` on 8 cores and 171 core-minutes in all. The table gives the core-minutes of each bench in that run, from its run folders.
+The CI run took 21.8 minutes of wall time with `-j 8` on 8 cores and 151 core-minutes in all. The table gives the core-minutes of each bench in that run, from the times of its run folders.
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| pattern | 6 | 84.7 | 14.6 |
-| wslice | 80 | 15.2 | 0.4 |
-| write | 5 | 14.7 | 3.0 |
-| qhold | 5 | 13.8 | 3.2 |
-| readslice | 30 | 12.3 | 0.5 |
-| standby | 1 | 12.2 | 12.2 |
-| power | 1 | 6.8 | 6.8 |
-| access | 2 | 5.1 | 2.6 |
-| leak | 1 | 5.1 | 5.1 |
+| pattern | 6 | 74.3 | 13.1 |
+| wslice | 80 | 14.5 | 0.4 |
+| write | 5 | 12.6 | 2.6 |
+| qhold | 5 | 12.5 | 2.5 |
+| standby | 1 | 10.7 | 10.7 |
+| readslice | 30 | 9.4 | 0.4 |
+| power | 1 | 6.0 | 6.0 |
+| leak | 1 | 4.7 | 4.7 |
+| access | 2 | 4.6 | 2.3 |
 | faults (write at ss, reset) | 2 | about 3 | 2.5 |
 | hold, offcurrent, reset, column | 87 | under 2 | under 0.1 |
 
-A whole-macro run peaks at 2.6 GB (pattern at tt, measured with /usr/bin/time). On a 2-core machine the same work takes about 90 minutes.
+A whole-macro run peaks at 2.6 GB (pattern at tt, measured with /usr/bin/time). On a 2-core machine the same work would take about 80 minutes, which was not run.
 
 ## 4. Use
 
