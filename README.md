@@ -55,7 +55,7 @@ The march self-test controller `jabram_bist` drives the macro in the pattern ben
 
 ## 3. Results
 
-The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ran it in a clean clone of this tree, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. The full list of open rows is `signoff/pending`.
+The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ran it in a clean clone of this tree, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. signoff's own report calls these figures met on the schematic, because the periphery around the extracted column is not drawn. The full list of open rows is `signoff/pending`.
 
 | Row | Figure | Limit | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
