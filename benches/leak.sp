@@ -98,22 +98,11 @@ set xtrtol=7
 * signoff renames probes only of a column placed in the deck itself.
 save clk vdd xdut.olat rbl_ramp so_ramp
 save xground.rbl
-save xground.xcell0.q xground.xcell0.qb
-save xground.xcell1.q xground.xcell1.qb
-save xground.xcell2.q xground.xcell2.qb
-save xground.xcell3.q xground.xcell3.qb
-save xground.xcell4.q xground.xcell4.qb
-save xground.xcell5.q xground.xcell5.qb
-save xground.xcell6.q xground.xcell6.qb
-save xground.xcell7.q xground.xcell7.qb
-save xground.xcell8.q xground.xcell8.qb
-save xground.xcell9.q xground.xcell9.qb
-save xground.xcell10.q xground.xcell10.qb
-save xground.xcell11.q xground.xcell11.qb
-save xground.xcell12.q xground.xcell12.qb
-save xground.xcell13.q xground.xcell13.qb
-save xground.xcell14.q xground.xcell14.qb
-save xground.xcell15.q xground.xcell15.qb
+let row = 0
+while row lt 16
+  save xground.xcell{$&row}_q xground.xcell{$&row}_qb
+  let row = row + 1
+end
 let bit = 0
 while bit lt 16
   save xdut.xcolumn{$&bit}.rbl xdut.so{$&bit}
@@ -172,47 +161,13 @@ while bit lt 16
 end
 
 * grounded-foot copy at its rails
-* Its probes are written out in full, so that they still name the nodes once
-* the extracted column flattens the cell level.
-let ground0_q = v(xground.xcell0.q)
-let ground0_qb = v(xground.xcell0.qb)
-let ground1_q = v(xground.xcell1.q)
-let ground1_qb = v(xground.xcell1.qb)
-let ground2_q = v(xground.xcell2.q)
-let ground2_qb = v(xground.xcell2.qb)
-let ground3_q = v(xground.xcell3.q)
-let ground3_qb = v(xground.xcell3.qb)
-let ground4_q = v(xground.xcell4.q)
-let ground4_qb = v(xground.xcell4.qb)
-let ground5_q = v(xground.xcell5.q)
-let ground5_qb = v(xground.xcell5.qb)
-let ground6_q = v(xground.xcell6.q)
-let ground6_qb = v(xground.xcell6.qb)
-let ground7_q = v(xground.xcell7.q)
-let ground7_qb = v(xground.xcell7.qb)
-let ground8_q = v(xground.xcell8.q)
-let ground8_qb = v(xground.xcell8.qb)
-let ground9_q = v(xground.xcell9.q)
-let ground9_qb = v(xground.xcell9.qb)
-let ground10_q = v(xground.xcell10.q)
-let ground10_qb = v(xground.xcell10.qb)
-let ground11_q = v(xground.xcell11.q)
-let ground11_qb = v(xground.xcell11.qb)
-let ground12_q = v(xground.xcell12.q)
-let ground12_qb = v(xground.xcell12.qb)
-let ground13_q = v(xground.xcell13.q)
-let ground13_qb = v(xground.xcell13.qb)
-let ground14_q = v(xground.xcell14.q)
-let ground14_qb = v(xground.xcell14.qb)
-let ground15_q = v(xground.xcell15.q)
-let ground15_qb = v(xground.xcell15.qb)
 let wrong_ground = 0
 let row = 0
 while row lt 16
   let q_copy = supply / 2
   let qb_copy = supply / 2
-  meas tran q_copy  find ground{$&row}_q  at=$&t_check
-  meas tran qb_copy find ground{$&row}_qb at=$&t_check
+  meas tran q_copy  find v(xground.xcell{$&row}_q)  at=$&t_check
+  meas tran qb_copy find v(xground.xcell{$&row}_qb) at=$&t_check
   if row eq 0
     let wrong_ground = wrong_ground + (q_copy lt high) + (qb_copy gt low)
   else
@@ -258,10 +213,22 @@ meas tran ground_start find v(xground.rbl) at=$&t_long
 meas tran ground_end   min  v(xground.rbl) from=$&t_long to=$&t_close
 let grounded_droop_mv = (ground_start - ground_end) * 1e3
 let grounded_margin_mv = (ground_end - trip_static) * 1e3
+
+* Both lows above fall in the word-line coupling dip at the falling edge, so
+* the leakage of the 15 grounded stacks is read as the gap between the two
+* bitlines 0.2 ns before that edge, after 20 ns of the phase.
+let t_phase_end = t_close
+meas tran t_phase_end when v(clk)=$&half fall=1 from=$&t_long to=$&t_close
+let t_leak = t_phase_end - 0.2n
+let rbl_switched = 0
+let rbl_grounded = supply
+meas tran rbl_switched find v(xdut.xcolumn15.rbl) at=$&t_leak
+meas tran rbl_grounded find v(xground.rbl) at=$&t_leak
+let grounded_leak_mv = (rbl_switched - rbl_grounded) * 1e3
 if wrong_ground eq 0
-  print grounded_droop_mv grounded_margin_mv
+  print grounded_droop_mv grounded_margin_mv grounded_leak_mv
 else
-  echo leak: grounded_droop_mv and grounded_margin_mv withheld, a cell of the copy was off its rails
+  echo leak: grounded_droop_mv, grounded_margin_mv and grounded_leak_mv withheld, a cell of the copy was off its rails
 end
 
 * margin_mv only for a valid measurement

@@ -11,9 +11,12 @@ vdd vdd 0 {vdd}
 * Every word is written 0x0000 at 100 MHz first, so no cell starts from the
 * metastable operating point. From 180 ns word 0x5 is written 0xFFFF and read,
 * then word 0xA is written 0x0000 and read, at 50 MHz. The two addresses differ
-* in every bit and Q moves on every read. The first four cycles settle the
-* pattern and the mean is taken over the next four (260 ns to 340 ns, falling
-* edge to falling edge).
+* in every bit and Q moves on every read. Each write rewrites the word that
+* its address holds, so a write bitline falls on every write while the cells
+* keep their value. Flipping the cells too would make Q repeat on every other
+* read, and a Q swing into 20 fF costs far more than a cell flip. The first
+* four cycles settle the pattern and the mean is taken over the next four
+* (260 ns to 340 ns, falling edge to falling edge).
 .options klu
 .tran 20p 341n 0 100p
 

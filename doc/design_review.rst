@@ -232,9 +232,11 @@ last column, on the extracted column unless marked schematic.
      - moderate
      - The leak bench also simulates a copy of the far column with every foot
        grounded and prints its droop.
-     - leak bench at ff: 8.2 mV droop, 9.9 mV on the grounded copy. The
-       keeper holds both, so the droop is coupling and the bench does not
-       tell the two apart.
+     - leak bench at ff: 8.2 mV droop, 9.9 mV on the grounded copy, both
+       the word-line coupling dip at the falling edge. 0.2 ns before that
+       edge the grounded copy sits 0.43 mV below the real column, so the
+       leakage that the switched foot removes is under 1 mV in this kit and
+       no row can catch a grounded foot.
    * - V7
      - The supply-current bench never changed the address.
      - moderate

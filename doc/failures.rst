@@ -138,3 +138,17 @@ search=0`` was refused until the deck used the parameter by name. The slice's
 nearer columns still carried the pass and replica gates of the first cell
 after the cell was resized, and had no wire on their segments. Both were
 brought to the drawn cell and its extraction.
+
+3.7 The grounded-foot droop was read as leakage
+-----------------------------------------------
+
+The leak bench printed 9.9 mV of droop for the grounded-foot copy against
+8.2 mV for the real far column at ff, and the difference was first put down to
+the keeper holding both bitlines. The waveforms of both RBLs over the read
+phase showed otherwise. Each bitline rises about 40 mV above VDD by coupling at
+the rising edge, settles back to VDD within about 15 ns, and dips at the
+falling edge as the word line falls, before the output latch closes. The droop
+figure is that dip. The 15 off read stacks of the copy leak about 1 nA, which
+moves a bitline of some 40 fF by under 1 mV in 20 ns, keeper or not. The bench
+now also prints the gap between the two bitlines 0.2 ns before the falling
+edge (grounded_leak_mv), which reads 0.43 mV at ff.

@@ -88,7 +88,7 @@ The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ra
 
 The rows model_access, march_failures, march_reads, setup_slack, hold_slack and route_violations are not measured yet, because the macro model, the March C- bench and the controller's flow are not built.
 
-The write margin at fs has a mean of 447 mV and a sigma of 31.2 mV over its 40 samples, so the mean less 4.5 sigma (the point that 256 cells with at most 0.1% of macros failing need) is 307 mV. The worst unaddressed word line in the pattern bench, read at the far column, rose by 13.8 mV (ff). The far column's RFOOT rose to 61 mV during the read at ss and 116 mV at tt (access bench). A copy of the far column with every read foot grounded drooped 9.9 mV in the leak bench at ff against 8.2 mV for the real column, because the keeper holds both, so the droop is coupling. The hold margin ranged from 524 mV to 593 mV at ff and from 558 mV to 624 mV at ss. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um). The block benches at the crossings of the ranges are in doc/crossings.rst, and every one of them met its row.
+The write margin at fs has a mean of 447 mV and a sigma of 31.2 mV over its 40 samples, so the mean less 4.5 sigma (the point that 256 cells with at most 0.1% of macros failing need) is 307 mV. The worst unaddressed word line in the pattern bench, read at the far column, rose by 13.8 mV (ff). The far column's RFOOT rose to 61 mV during the read at ss and 116 mV at tt (access bench). In the leak bench at ff the far column's RBL and that of a copy with every read foot grounded both dip, by 8.2 mV and 9.9 mV, and the dip is word-line coupling at the falling edge. 0.2 ns before that edge, after 20 ns of the read phase, the grounded copy's RBL sits only 0.43 mV below the real one, because the 15 off read stacks leak about 1 nA in all, so in this kit a grounded foot would cost almost nothing at the specified corners. The hold margin ranged from 524 mV to 593 mV at ff and from 558 mV to 624 mV at ss. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um). The block benches at the crossings of the ranges are in doc/crossings.rst, and every one of them met its row.
 
 The corners are locked as below. In this kit's models fs is the slow-n, fast-p corner and sf the fast-n, slow-p one, so fs bounds write-ability at the low supply and cold, and sf bounds bitline leakage against the weak p keeper at the high supply and hot.
 
