@@ -10,7 +10,7 @@ RTL       := rtl/jabram_bist.sv
 BENCHES   := jabram_bist_tb jabram_bist_reset_tb
 GENERATED := build/generated
 
-.PHONY: all rtl tb test netlist check-generated layout layout-png crossings clean
+.PHONY: all rtl tb march test netlist check-generated layout layout-png crossings plots clean
 
 all: rtl layout
 
@@ -31,12 +31,16 @@ build/jabram_bist.vvp: rtl/jabram_bist_cosim.sv $(RTL)
 tb: $(BENCHES:%=build/tb/%.vvp)
 	for bench in $(BENCHES); do $(VVP) build/tb/$$bench.vvp || exit 1; done
 
-build/tb/jabram_bist_tb.vvp: tb/jabram_bist_tb.sv tb/bist_test_memory.sv $(RTL)
+build/tb/jabram_bist_tb.vvp: tb/march_reference.sv tb/jabram_bist_tb.sv tb/bist_test_memory.sv $(RTL)
 build/tb/jabram_bist_reset_tb.vvp: tb/jabram_bist_reset_tb.sv $(RTL)
 
 build/tb/%.vvp:
 	mkdir -p build/tb
 	$(IVERILOG) -o $@ $^
+
+# March C- and the sliding diagonal on the model, about 2.5 minutes
+march:
+	$(PYTHON) scripts/march_bench.py
 
 test: tb check-generated
 	$(PYTHON) -m pytest -q tests
@@ -112,6 +116,42 @@ crossings: rtl layout
 	        --out build/crossings/column_$$name > build/crossings/column_$$name.log 2>&1; \
 	    grep -h '^row' build/crossings/*_$$name.log; \
 	done
+
+# -----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# -----------------------------------------------------------------------------
+
+# Needs matplotlib beside numpy. Every run is made anew.
+PLOTS        := build/plots
+PLOT_JOBS    := 4
+PLOT_SUPPLY  := vdd=1.5,1.65,1.8,1.95
+PLOT_TEMP    := temp=-40,25,125
+
+plots: rtl layout layout-png
+	rm -rf $(PLOTS)
+	mkdir -p $(PLOTS)
+	for corner in ss ff; do \
+	    signoff sim signoff/jabram.toml access --corner $$corner \
+	        --out $(PLOTS)/access_$$corner > $(PLOTS)/access_$$corner.log 2>&1 || exit 1; \
+	done
+	signoff sim signoff/jabram.toml hold --corner ff --at vdd=1.5 --at temp=125 --samples 0 \
+	    --out $(PLOTS)/hold_ff > $(PLOTS)/hold_ff.log 2>&1
+	signoff sim signoff/jabram.toml wslice --corner fs --samples 40 -j $(PLOT_JOBS) \
+	    --out $(PLOTS)/wslice_fs > $(PLOTS)/wslice_fs.log 2>&1
+	for corner in tt ss; do \
+	    signoff sim signoff/jabram.toml access --corner $$corner --at $(PLOT_SUPPLY) --at $(PLOT_TEMP) \
+	        -j $(PLOT_JOBS) --out $(PLOTS)/access_grid_$$corner > $(PLOTS)/access_grid_$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) scripts/plots.py $(PLOTS) doc
+
+# -----------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# -----------------------------------------------------------------------------
+
+.PHONY: flow
+
+flow:
+	bash flow/run.sh build/flow
 
 # -----------------------------------------------------------------------------
 # Clean

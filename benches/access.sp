@@ -19,7 +19,7 @@ set num_threads=1
 * XSPICE devices make ngspice drop trtol to 1; this restores the default.
 set xtrtol=7
 save clk vdd q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-save xdut.rwl5_15 xdut.rwl10_15 xdut.rfoot5_15 xdut.rfoot10_15
+save xdut.rwl5_15 xdut.rwl10_15 xdut.rfoot5_15 xdut.rfoot10_15 xdut.xcolumn15.rbl
 run
 let half = v(vdd)[0] / 2
 let low = 0.1 * v(vdd)[0]
@@ -56,6 +56,34 @@ let read_ns = worst * 1e9
 let q_settled = settled
 print read_ns q_settled
 
+* hold of Q, clock to the first movement of any bit
+* Q leaves its old rail by 10% of VDD. The read at 55 ns moves every bit up
+* and the one at 65 ns every bit down, so an early pass of the precharged
+* value shows in one of the two.
+let first = 1
+let read = 0
+while read lt 2
+  let edge = 55n + 10n * read
+  let stop = edge + 5n
+  let tclk = 0
+  meas tran tclk when v(clk)=$&half rise=1 from=$&edge to=$&stop
+  let bit = 0
+  while bit lt 16
+    let tq = 0
+    if read eq 0
+      meas tran tq when v(q$&bit)=$&low rise=1 from=$&edge to=$&stop
+    else
+      meas tran tq when v(q$&bit)=$&high fall=1 from=$&edge to=$&stop
+    end
+    let early = tq - tclk
+    let first = first + (early - first) * (early lt first)
+    let bit = bit + 1
+  end
+  let read = read + 1
+end
+let q_hold_ns = first * 1e9
+print q_hold_ns
+
 * far foot of the read row while its word line is high
 * The window runs between the 90% crossings of RWL at column 15, so that the
 * foot's own fall and restore at the ends of the read are left out. A missing
@@ -77,5 +105,8 @@ while read lt 3
 end
 let foot_far_mv = foot * 1e3
 print foot_far_mv
+
+* far column waveform for the datasheet
+wrdata access_wave.txt v(clk) v(xdut.xcolumn15.rbl) v(q15)
 .endc
 .end

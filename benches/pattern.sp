@@ -46,7 +46,7 @@ aflag   [d_done d_fail d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 * Analysis
 * ------------------------------------------------------------------------------
 .options klu
-.tran 20p 700n 0 200p
+.tran 20p 730n 0 200p
 
 .control
 set num_threads=1

@@ -7,11 +7,12 @@
 // Faults live here and never in the product. STUCK_WORD = 16 sticks the bit
 // in every word (a stuck column), -1 leaves every cell healthy.
 module bist_test_memory #(
-    parameter real ACCESS_NS    = 4.0,
-    parameter int  STUCK_WORD   = -1,
-    parameter int  STUCK_BIT    = 0,
-    parameter bit  STUCK_VALUE  = 1'b0,
-    parameter int  UNKNOWN_READ = -1
+    parameter real ACCESS_NS     = 4.0,
+    parameter int  STUCK_WORD    = -1,
+    parameter int  STUCK_BIT     = 0,
+    parameter bit  STUCK_VALUE   = 1'b0,
+    parameter int  UNKNOWN_READ  = -1,
+    parameter int  UNKNOWN_READS = 1
 ) (
     input  logic        clk,
     input  logic        ce,
@@ -39,7 +40,8 @@ module bist_test_memory #(
             value = written[addr];
             if (STUCK_WORD == 16 || STUCK_WORD == addr)
                 value[STUCK_BIT] = STUCK_VALUE;
-            if (reads == UNKNOWN_READ)
+            if (UNKNOWN_READ >= 0 && reads >= UNKNOWN_READ
+                    && reads < UNKNOWN_READ + UNKNOWN_READS)
                 value = 'x;
 
             // reference count of bits returned wrong

@@ -71,8 +71,9 @@ module jabram_bist_reset_tb;
 
     // Outputs are checked 1 ns after each falling edge, where every register
     // of the controller has settled, and inputs change only then. Q stays
-    // unknown throughout, so the diagonal run also shows that an unknown Q
-    // only counts as wrong and never spreads into bits_ok or the flags.
+    // unknown throughout, so the diagonal and full runs also show that an
+    // unknown Q only counts as wrong and never spreads into bits_ok or the
+    // flags. The second reset comes with start and mode unknown again.
     initial begin
         repeat (2) @(negedge clk);
         #1;
@@ -84,14 +85,28 @@ module jabram_bist_reset_tb;
 
         start = 1'b1;
         mode  = 2'd0;
-        check_cycles(70, "diagonal");
+        check_cycles(72, "diagonal");
+        $display("diagonal run: done %b, fail %b, bits_ok %0d", done, fail, bits_ok);
+
+        rst_n = 1'b0;
+        start = 1'bx;
+        mode  = 2'bxx;
+        check_cycles(2, "second reset");
+
+        rst_n = 1'b1;
+        start = 1'b0;
+        check_cycles(3, "idle");
+
+        start = 1'b1;
+        mode  = 2'd1;
+        check_cycles(1672, "full");
+        $display("full run: done %b, fail %b, bits_ok %0d", done, fail, bits_ok);
 
         unknown_bits = 0;
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if (unknown_mask[bit_index])
                 unknown_bits++;
 
-        $display("diagonal run: done %b, fail %b, bits_ok %0d", done, fail, bits_ok);
         $display("unknown_bits = %0d", unknown_bits);
         if (unknown_bits != 0) begin
             $display("jabram_bist_reset_tb: FAIL");

@@ -1,5 +1,5 @@
 // =============================================================================
-// jabram_bist_tb.sv  Diagonal pattern of jabram_bist against test memories
+// jabram_bist_tb.sv  Every mode of jabram_bist against test memories
 // =============================================================================
 
 `timescale 1ns/1ps
@@ -9,15 +9,15 @@
 // -----------------------------------------------------------------------------
 
 module bist_case #(
-    parameter      NAME         = "clean",
-    parameter      MODE         = 2'd0,
-    parameter int  EXPECTED_OK  = 512,
-    parameter int  ACCESSES     = 64,
-    parameter real ACCESS_NS    = 4.0,
-    parameter int  STUCK_WORD   = -1,
-    parameter int  STUCK_BIT    = 0,
-    parameter bit  STUCK_VALUE  = 1'b0,
-    parameter int  UNKNOWN_READ = -1
+    parameter      NAME          = "clean",
+    parameter int  MODE          = 0,
+    parameter int  EXPECTED_OK   = 512,
+    parameter real ACCESS_NS     = 4.0,
+    parameter int  STUCK_WORD    = -1,
+    parameter int  STUCK_BIT     = 0,
+    parameter bit  STUCK_VALUE   = 1'b0,
+    parameter int  UNKNOWN_READ  = -1,
+    parameter int  UNKNOWN_READS = 1
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -41,7 +41,7 @@ module bist_case #(
         .clk     (clk),
         .rst_n   (rst_n),
         .start   (start),
-        .mode    (MODE),
+        .mode    (2'(MODE)),
         .ce      (ce),
         .we      (we),
         .addr    (addr),
@@ -53,11 +53,12 @@ module bist_case #(
     );
 
     bist_test_memory #(
-        .ACCESS_NS    (ACCESS_NS),
-        .STUCK_WORD   (STUCK_WORD),
-        .STUCK_BIT    (STUCK_BIT),
-        .STUCK_VALUE  (STUCK_VALUE),
-        .UNKNOWN_READ (UNKNOWN_READ)
+        .ACCESS_NS     (ACCESS_NS),
+        .STUCK_WORD    (STUCK_WORD),
+        .STUCK_BIT     (STUCK_BIT),
+        .STUCK_VALUE   (STUCK_VALUE),
+        .UNKNOWN_READ  (UNKNOWN_READ),
+        .UNKNOWN_READS (UNKNOWN_READS)
     ) memory (
         .clk        (clk),
         .ce         (ce),
@@ -83,21 +84,27 @@ module bist_case #(
     // Access sequence, checked at the rising edge that clocks the macro
     // -------------------------------------------------------------------------
 
-    int          accesses     = 0;
-    int          errors       = 0;
-    int          first_access = -1;
-    int          first_read   = -1;
-    int          last_access  = -1;
-    int          done_edge    = -1;
-    logic [15:0] word;
-    bit          read;
+    // Modes other than the diagonal launch one edge after start. done is set
+    // five rising edges after the last read's access edge and seen at the
+    // sixth.
+    localparam int ACCESSES     = march_reference::access_count(MODE);
+    localparam int FIRST_ACCESS = MODE == 0 ? 0 : 1;
+    localparam int DONE_LATENCY = 6;
+
+    int                        accesses     = 0;
+    int                        errors       = 0;
+    int                        first_access = -1;
+    int                        first_read   = -1;
+    int                        last_access  = -1;
+    int                        done_edge    = -1;
+    march_reference::access_t  expected;
 
     always @(posedge clk) begin
         if (ce !== 1'b0) begin
-            read = accesses[4];
-            word = (16'd1 << accesses[3:0]) ^ {16{accesses[5]}};
-            if (ce !== 1'b1 || we !== !read || addr !== accesses[3:0]
-                    || (!read && din !== word)) begin
+            expected = march_reference::expected_access(MODE, accesses);
+            if (accesses >= ACCESSES || ce !== 1'b1 || we !== !expected.read
+                    || addr !== expected.addr
+                    || (!expected.read && din !== expected.word)) begin
                 $display("%0s: access %0d wrong: ce=%b we=%b addr=%0d din=%h",
                          NAME, accesses, ce, we, addr, din);
                 errors++;
@@ -108,7 +115,7 @@ module bist_case #(
             end
             if (first_access < 0)
                 first_access = edge_index;
-            if (read && first_read < 0)
+            if (expected.read && first_read < 0)
                 first_read = edge_index;
             last_access = edge_index;
             accesses++;
@@ -135,7 +142,7 @@ module bist_case #(
             $display("%0s: bits_ok = %0d, expected %0d", NAME, bits_ok, EXPECTED_OK);
             errors++;
         end
-        if (ACCESSES > 0 && bits_ok !== 10'(512 - wrong_bits)) begin
+        if (bits_ok !== 10'(wrong_bits > 512 ? 0 : 512 - wrong_bits)) begin
             $display("%0s: bits_ok = %0d, memory returned %0d wrong bits",
                      NAME, bits_ok, wrong_bits);
             errors++;
@@ -144,7 +151,11 @@ module bist_case #(
             $display("%0s: fail = %b", NAME, fail);
             errors++;
         end
-        if (ACCESSES > 0 && done_edge != last_access + 2) begin
+        if (first_access != FIRST_ACCESS) begin
+            $display("%0s: first access at edge %0d", NAME, first_access);
+            errors++;
+        end
+        if (done_edge != last_access + DONE_LATENCY) begin
             $display("%0s: done at edge %0d, last access at %0d",
                      NAME, done_edge, last_access);
             errors++;
@@ -167,15 +178,18 @@ endmodule
 
 module jabram_bist_tb;
 
+    localparam int CASES = 12;
+
     logic clk   = 1'b1;
     logic rst_n = 1'b0;
     logic start = 1'b0;
 
     always #5 clk = !clk;
 
-    logic [5:0] finished;
-    logic [5:0] passed;
+    logic [CASES-1:0] finished;
+    logic [CASES-1:0] passed;
 
+    // diagonal mode
     bist_case #(.NAME("clean"))
         clean (clk, rst_n, start, finished[0], passed[0]);
 
@@ -193,13 +207,43 @@ module jabram_bist_tb;
     bist_case #(.NAME("unknown_read"), .EXPECTED_OK(496), .UNKNOWN_READ(20))
         unknown_read (clk, rst_n, start, finished[3], passed[3]);
 
-    bist_case #(.NAME("mode_1"), .MODE(2'd1), .EXPECTED_OK(0), .ACCESSES(0))
-        mode_1 (clk, rst_n, start, finished[4], passed[4]);
-
     // Q valid 9 ns after the edge still passes, because it is sampled at the
     // rising edge that starts the next cycle
     bist_case #(.NAME("slow_access"), .ACCESS_NS(9.0))
-        slow_access (clk, rst_n, start, finished[5], passed[5]);
+        slow_access (clk, rst_n, start, finished[4], passed[4]);
+
+    // March C- and sliding diagonal
+    bist_case #(.NAME("full"), .MODE(1))
+        full (clk, rst_n, start, finished[5], passed[5]);
+
+    // word 5 bit 5 stuck at 0 misses 10 March C- reads and 16 diagonal reads
+    bist_case #(.NAME("full_stuck_cell"), .MODE(1), .EXPECTED_OK(486),
+                .STUCK_WORD(5), .STUCK_BIT(5), .STUCK_VALUE(1'b0))
+        full_stuck_cell (clk, rst_n, start, finished[6], passed[6]);
+
+    // bit 3 stuck at 1 misses 176 March C- reads and 256 diagonal reads
+    bist_case #(.NAME("full_stuck_column"), .MODE(1), .EXPECTED_OK(80),
+                .STUCK_WORD(16), .STUCK_BIT(3), .STUCK_VALUE(1'b1))
+        full_stuck_column (clk, rst_n, start, finished[7], passed[7]);
+
+    // every read unknown takes bits_ok down to 0 and holds it there
+    bist_case #(.NAME("full_dead_q"), .MODE(1), .EXPECTED_OK(0),
+                .UNKNOWN_READ(0), .UNKNOWN_READS(1 << 20))
+        full_dead_q (clk, rst_n, start, finished[8], passed[8]);
+
+    // a stuck cell leaves bits_ok off a multiple of 16 before the unknown
+    // reads from read 100 on take it below 16 and then to 0
+    bist_case #(.NAME("full_dead_late"), .MODE(1), .EXPECTED_OK(0),
+                .STUCK_WORD(5), .STUCK_BIT(5), .STUCK_VALUE(1'b0),
+                .UNKNOWN_READ(100), .UNKNOWN_READS(1 << 20))
+        full_dead_late (clk, rst_n, start, finished[11], passed[11]);
+
+    bist_case #(.NAME("march_stuck_cell"), .MODE(2), .EXPECTED_OK(502),
+                .STUCK_WORD(5), .STUCK_BIT(5), .STUCK_VALUE(1'b0))
+        march_stuck_cell (clk, rst_n, start, finished[9], passed[9]);
+
+    bist_case #(.NAME("slide_slow_access"), .MODE(3), .ACCESS_NS(9.0))
+        slide_slow_access (clk, rst_n, start, finished[10], passed[10]);
 
     initial begin
         #30;
@@ -207,10 +251,11 @@ module jabram_bist_tb;
         start = 1'b1;
     end
 
+    // Every mode ends well within 20 us of simulated time
     initial begin
         fork
             wait (&finished);
-            #5000;
+            #20000;
         join_any
         if (&finished && &passed) begin
             $display("jabram_bist_tb: PASS");

@@ -14,7 +14,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "jabram_bist.sv"
 FAULTS = ROOT / "tests" / "faults"
-PATTERN_BENCH = [ROOT / "tb" / "jabram_bist_tb.sv", ROOT / "tb" / "bist_test_memory.sv"]
+PATTERN_BENCH = [ROOT / "tb" / "march_reference.sv", ROOT / "tb" / "jabram_bist_tb.sv",
+                 ROOT / "tb" / "bist_test_memory.sv"]
 RESET_BENCH = [ROOT / "tb" / "jabram_bist_reset_tb.sv"]
 
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -81,6 +82,12 @@ def test_pattern_cases(tmp_path):
     assert "stuck_cell: bits_ok = 511 fail = 1" in output
     assert "stuck_column: bits_ok = 496 fail = 1" in output
     assert "slow_access: bits_ok = 512 fail = 0" in output
+    assert "full: bits_ok = 512 fail = 0 reads = 832" in output
+    assert "full_stuck_cell: bits_ok = 486 fail = 1" in output
+    assert "full_stuck_column: bits_ok = 80 fail = 1" in output
+    assert "full_dead_q: bits_ok = 0 fail = 1" in output
+    assert "march_stuck_cell: bits_ok = 502 fail = 1 reads = 320" in output
+    assert "slide_slow_access: bits_ok = 512 fail = 0 reads = 512" in output
     assert "FAIL" not in output
 
 
@@ -89,6 +96,7 @@ def test_reset(tmp_path):
     assert code == 0, output
     assert re.search(r"^unknown_bits = 0$", output, re.MULTILINE)
     assert "diagonal run: done 1, fail 1, bits_ok 0" in output
+    assert "full run: done 1, fail 1, bits_ok 0" in output
 
 
 def test_reset_script_clean(tmp_path):
@@ -139,7 +147,7 @@ def test_pattern_bench_catches_early_sample(tmp_path):
     code, output = run_bench([*PATTERN_BENCH, broken], tmp_path)
     assert code != 0
     assert "slow_access: FAIL" in output
-    assert "clean: PASS" in output
+    assert "clean: FAIL" in output
 
 
 def test_stale_patch_fails(tmp_path):

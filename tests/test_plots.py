@@ -1,0 +1,111 @@
+# =============================================================================
+# test_plots.py  reading of the datasheet plot runs
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import plots  # noqa: E402
+
+
+# -----------------------------------------------------------------------------
+# Waveform files
+# -----------------------------------------------------------------------------
+
+def test_wrdata_pairs_split_into_time_and_vectors():
+    time, values = plots.read_wrdata(CASES / "plots_wave.txt", 3)
+    assert time == pytest.approx([0.0, 1e-9, 2e-9])
+    assert values[:, 0] == pytest.approx([0.0, 1.8, 1.8])
+    assert values[:, 1] == pytest.approx([1.8, 1.2, 0.6])
+    assert values[:, 2] == pytest.approx([0.2, 0.4, 1.7])
+
+
+def test_wrdata_wrong_vector_count_fails():
+    with pytest.raises(ValueError, match="columns"):
+        plots.read_wrdata(CASES / "plots_wave.txt", 2)
+
+
+def test_wrdata_own_time_scale_fails():
+    with pytest.raises(ValueError, match="time scale"):
+        plots.read_wrdata(CASES / "plots_wave_own_scale.txt", 2)
+
+
+def test_wrdata_garbled_fails():
+    with pytest.raises(ValueError, match="unreadable"):
+        plots.read_wrdata(CASES / "plots_wave_garbled.txt", 2)
+
+
+def test_wrdata_missing_fails(tmp_path):
+    with pytest.raises(ValueError, match="no waveform"):
+        plots.read_wrdata(tmp_path / "access_wave.txt", 3)
+
+
+# -----------------------------------------------------------------------------
+# Run logs
+# -----------------------------------------------------------------------------
+
+def test_figure_with_plot_prefix():
+    text = "other = 3\ntran16.write_margin_mv = 4.6406250000e+02\n"
+    assert plots.run_figure(text, "write_margin_mv") == pytest.approx(464.0625)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "write_margin_mv = 1\nwrite_margin_mv = 2\n",
+    "write_margin_mv = 4.6e+0x\n",
+    "write_margin_mv = nan\n",
+])
+def test_figure_missing_twice_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        plots.run_figure(text, "write_margin_mv")
+
+
+def test_sample_figures_skip_search_runs(tmp_path):
+    for name, value in [("fs_sample_1", 430.0), ("fs_sample_2", 410.0),
+                        ("fs_search_0_sample_1", 1.0)]:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text(f"write_margin_mv = {value}\n")
+    margins = plots.sample_figures(tmp_path, "write_margin_mv")
+    assert sorted(margins) == [410.0, 430.0]
+
+
+def test_sample_figures_without_runs_fail(tmp_path):
+    with pytest.raises(ValueError, match="no sample"):
+        plots.sample_figures(tmp_path, "write_margin_mv")
+
+
+# -----------------------------------------------------------------------------
+# Values of the supply and temperature runs
+# -----------------------------------------------------------------------------
+
+def test_access_grid_keys_by_corner_temperature_and_supply():
+    grid = plots.access_grid(CASES / "plots_values.csv", "read_access")
+    assert grid == {
+        ("tt", -40.0, 1.5): pytest.approx(1.61),
+        ("tt", 125.0, 1.5): pytest.approx(1.48),
+        ("ss", -40.0, 1.95): pytest.approx(1.32),
+    }
+
+
+def test_access_grid_without_conditions_fails():
+    with pytest.raises(ValueError, match="unexpected place"):
+        plots.access_grid(CASES / "plots_values_no_conditions.csv", "read_access")
+
+
+def test_access_grid_same_place_twice_fails():
+    with pytest.raises(ValueError, match="twice"):
+        plots.access_grid(CASES / "plots_values_twice.csv", "read_access")
+
+
+def test_access_grid_missing_row_or_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="no write_time"):
+        plots.access_grid(CASES / "plots_values.csv", "write_time")
+    with pytest.raises(ValueError, match="no values"):
+        plots.access_grid(tmp_path / "values.csv", "read_access")
