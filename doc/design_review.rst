@@ -294,9 +294,10 @@ A reading of the work orders against the plan found the five cases below.
      - The model and the flow need the RBL capacitance and the minimum hold
        of Q, which no run measured.
      - moderate
-     - Left to the model, the march bench and the flow, which are not built
-       yet.
-     - pending.
+     - The model bench measures the RBL capacitance by simulation at every
+       corner, and the access bench prints the hold of Q, bounded by the
+       row q_min_hold.
+     - model bench, 31.8 to 35.8 fF; q_min_hold, 0.565 ns at ff, -40 C.
    * - W5
      - A fault patched into the schematic cell alone leaves the extracted
        column unchanged.
@@ -304,3 +305,66 @@ A reading of the work orders against the plan found the five cases below.
      - The planted circuit fault sits in control, which is not drawn, and the
        layout fault is rebuilt by ``make layout``.
      - faults of both configurations.
+
+5. Review of the model, the controller and the flow
+===================================================
+
+The model, the re-timed controller with its March C- and sliding-diagonal
+modes, the march bench and the flow were read by a reviewer who had no part
+in them and had only their requirements. Each finding was shown with a case
+run in Icarus or traced in the code. The table gives the findings, each fix,
+and the test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - M1
+     - A read with CLK high for 0.5 ns left Q at 0000 after a brief X, and
+       one whose sense flipped 0.25 ns after the falling edge showed ffff as
+       valid, because the model judged completion at the latch close and let
+       scheduled Q updates land.
+     - serious
+     - Completion is judged at the falling edge. Every bit not yet at its read
+       value goes to X, and each read is tagged so that no late update lands.
+     - model timing testbench, cases cut_early, cut_sense and cut_q.
+   * - M2
+     - An unknown start in modes 1 to 3 left ce and we known, as if no run
+       could have started.
+     - moderate
+     - The start logic is written as data flow, so an unknown start reaches
+       the state and the pins in every mode.
+     - reset bench, a phase with start unknown in each mode.
+   * - M3
+     - The model took CE, WE, A and D only at the rising edge, so a change
+       inside the setup and hold window went unseen.
+     - moderate
+     - A change from 1.0 ns before the rising edge to the falling edge of an
+       enabled cycle spoils the addressed words or Q.
+     - model timing testbench, four setup and hold cases and two guards.
+   * - M4
+     - A write with an unknown address set Q to X, although Q holds through
+       writes.
+     - minor
+     - Q goes to X only in a cycle that may read.
+     - model timing testbench, unknown address and enable cases.
+   * - M5
+     - The stored words do not depend on the supply, so a loss of VDD keeps
+       them.
+     - minor
+     - None. Retention is not specified, and the model says so where it uses
+       the supply.
+     - none.
+   * - M6
+     - The flow-figure reader took a slack in seconds when both of its
+       sources gave seconds, and skipped port lines that it could not read.
+     - minor
+     - A slack below 1e-6 ns is refused, and every port of the controller must
+       appear once with both slacks.
+     - flow figure tests, seconds and port cases.
+

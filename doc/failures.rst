@@ -23,6 +23,27 @@ The outputs were split into a 22-bit access port (CE, WE, A, D) and a 12-bit
 flag port (done, fail, bits_ok). Icarus maps the ports in their order of
 declaration, so the deck's node list did not change.
 
+1.2 The compare missed setup at the slow corner
+-----------------------------------------------
+
+The stock flow on the first controller, with the slow Liberty at 1.44 V and a
+5% derate, gave a setup slack of -27.6 ns. The compare of the sampled Q with
+the expected word, its bit count and the sum into the count of good bits ran
+from the rising edge to the falling one, half a period, and took about 33 ns
+at slow. The compare now runs a whole period at each step and the count is
+pipelined: four 4-bit counts, two pair sums, their sum, and the accumulation.
+A version with three steps still missed by 0.30 ns in the sum, because the flow
+maps each sum onto full-adder cells of about 2 ns at slow. With four steps the
+flow gave +0.29 ns setup and +0.17 ns hold, and the worst path is now an input
+of the test port.
+
+1.3 The pattern ran past its stop time
+--------------------------------------
+
+The pipelined compare lands the last compare, and with it done, at about
+710 ns, after the 700 ns stop of the pattern bench. The stop was moved to
+730 ns, two periods after done.
+
 2. Benches
 ==========
 
@@ -152,3 +173,32 @@ figure is that dip. The 15 off read stacks of the copy leak about 1 nA, which
 moves a bitline of some 40 fF by under 1 mV in 20 ns, keeper or not. The bench
 now also prints the gap between the two bitlines 0.2 ns before the falling
 edge (grounded_leak_mv), which reads 0.43 mV at ff.
+
+4. Model
+========
+
+4.1 The model read 6% fast with the foot stage timed to RFOOT
+-------------------------------------------------------------
+
+The first model timed the RFOOT stage from RWL at 50% to RFOOT at 50%, and
+started the bitline fall there. Its access was 6.3% below the transistors' at
+tt and ss. In the read slice the word line is only two thirds up at that
+moment and the read current is still building. The stage now runs from RWL at
+50% to the start of the bitline fall, where the slice's straight RBL fall,
+extended back, meets its starting level. The model then agreed within 2.1% at
+all five corners. The change was measured in the slice and no factor was
+fitted to the macro's figure.
+
+4.2 The first planted read-port slip moved no row
+-------------------------------------------------
+
+A gate length of 1.5 um typed for the read driver's 0.15 um joined the node
+between the two read devices to VSS in every drawn cell, and the same slip on
+the read access device broke LVS, because the column script draws its bitline
+and replica wiring for a short access device. Neither is a slip that the model
+could measure. A read driver of
+0.5 um length matched LVS but left 30.2 uA of read current at ss, which still
+met the row of at least 25 uA. The planted fault uses a length of 1 um, which
+matches LVS and gives 20.9 uA at ss, with the access at 3.17 ns on the
+transistors and 3.12 ns in the model.
+

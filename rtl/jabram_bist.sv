@@ -41,6 +41,7 @@ module jabram_bist (
 
     logic        started;
     logic        running;
+    logic        taking;
     logic        kick;
     logic [1:0]  sequence_mode;
     logic        marching;
@@ -54,7 +55,8 @@ module jabram_bist (
     // edge that samples start. That write is loaded from
     // constants, so that start has a short path into few registers within
     // its half period. The other modes begin one edge later.
-    assign kick = !started && start && mode == MODE_DIAGONAL;
+    assign taking = !started && start;
+    assign kick   = !started && start && mode == MODE_DIAGONAL;
 
     // elements
     logic pair;
@@ -95,12 +97,14 @@ module jabram_bist (
     logic last_word;
     logic last_pass;
     logic last_background;
+    logic march_end;
     logic sequence_end;
 
     assign last_op         = !pair || second;
     assign last_word       = word == 4'd15;
     assign last_pass       = sequence_mode == MODE_DIAGONAL || pass == 4'd15;
     assign last_background = background == BACKGROUND_COLUMNS;
+    assign march_end       = last_op && last_word && last_element && last_background;
     assign sequence_end    = last_op && last_word && last_element
                              && (marching ? last_background && sequence_mode == MODE_MARCH
                                           : last_pass);
@@ -143,7 +147,6 @@ module jabram_bist (
                 din         <= op_read ? 16'd0 : op_word;
                 issued_read <= op_read;
                 issued_last <= sequence_end;
-                running     <= !sequence_end;
             end else begin
                 addr        <= 4'd0;
                 din         <= {15'd0, kick};
@@ -163,12 +166,10 @@ module jabram_bist (
                             element <= element + 3'd1;
                         end else begin
                             element <= 3'd0;
-                            if (marching) begin
+                            if (marching)
                                 background <= background + 2'd1;
-                                marching   <= !last_background;
-                            end else begin
+                            else
                                 pass <= pass + 4'd1;
-                            end
                         end
                     end
                 end
@@ -176,13 +177,14 @@ module jabram_bist (
                 word <= 4'd1;
             end
 
-            // start, once per reset
-            if (!started && start) begin
-                started       <= 1'b1;
-                running       <= 1'b1;
-                sequence_mode <= mode;
-                marching      <= mode == MODE_FULL || mode == MODE_MARCH;
-            end
+            // Start, once per reset. These are written as data flow rather
+            // than under an if, so that an unknown start leaves them unknown
+            // in simulation, as it would in gates, instead of reading as 0.
+            started       <= started || start;
+            running       <= running ? !sequence_end : taking;
+            sequence_mode <= taking ? mode : sequence_mode;
+            marching      <= taking ? mode == MODE_FULL || mode == MODE_MARCH
+                                    : marching && !(running && march_end);
         end
     end
 

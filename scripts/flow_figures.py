@@ -26,9 +26,23 @@ ROUTE_KEY = "detailedroute__route__drc_errors"
 CELLS_KEY = "finish__design__instance__count__stdcell"
 AREA_KEY = "finish__design__instance__area__stdcell"
 
+
+def bus(name, width):
+    return [f"{name}[{index}]" for index in range(width)]
+
+
+# Ports the timing session must time. It leaves out clk, as a clock.
+INPUT_PORTS = ["rst_n", "start", *bus("mode", 2), *bus("dout", 16)]
+OUTPUT_PORTS = ["ce", "we", *bus("addr", 4), *bus("din", 16), "done", "fail",
+                *bus("bits_ok", 10)]
+DESIGN_PORTS = INPUT_PORTS + OUTPUT_PORTS
+
 # OpenSTA prints a missing path as INF, or as 1e30 s scaled to ns.
 INFINITE_NS = 1e6
 AGREEMENT_NS = 0.001
+
+# No real slack is this close to 0 without being 0, so one is taken for seconds.
+SECONDS_CLUE_NS = 1e-6
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?INF"
 CORNER_LINE = re.compile(rf"corner (\S+) setup_ns ({NUMBER}) hold_ns ({NUMBER})")
@@ -68,6 +82,13 @@ def slack_ns(text, label):
         raise FlowError(f"{label}: slack {text!r} is not a number") from error
     if not math.isfinite(value) or abs(value) >= INFINITE_NS:
         raise FlowError(f"{label}: slack {text} means no timed path")
+    return value
+
+
+def check_unit(label, value):
+    """Refuse a slack that looks like seconds read as ns."""
+    if 0 < abs(value) < SECONDS_CLUE_NS:
+        raise FlowError(f"{label}: slack {value} ns looks like seconds")
     return value
 
 
@@ -123,6 +144,23 @@ def check_corners(log_dir):
 # Own timing session
 # ------------------------------------------------------------------------------
 
+def session_lines(text, word, pattern):
+    """Every line of the session that starts with word, each read in full.
+
+    A line that the pattern cannot read is refused rather than skipped, so
+    that a slack printed as inf, nan, nothing or with a unit cannot drop out.
+    """
+    found = []
+    for line in text.splitlines():
+        if line.split(maxsplit=1)[:1] != [word]:
+            continue
+        match = pattern.fullmatch(line.strip())
+        if match is None:
+            raise FlowError(f"unreadable {word} line: {line!r}")
+        found.append(match.groups())
+    return found
+
+
 def read_check(text):
     """Slack of each corner and each port from the timing session's log."""
     if re.search(r"\[(WARNING|ERROR) STA-\d+\]|^Error", text, re.M):
@@ -136,7 +174,7 @@ def read_check(text):
         raise FlowError(f"check_setup found:\n{setup_report.group(1).strip()}")
 
     corners = {}
-    for name, setup, hold in CORNER_LINE.findall(text):
+    for name, setup, hold in session_lines(text, "corner", CORNER_LINE):
         if name in corners:
             raise FlowError(f"corner {name} printed twice")
         corners[name] = (slack_ns(setup, f"corner {name} setup"),
@@ -145,11 +183,16 @@ def read_check(text):
         raise FlowError(f"the timing session gave corners {sorted(corners)}")
 
     ports = {}
-    for name, setup, hold in PORT_LINE.findall(text):
+    for name, setup, hold in session_lines(text, "port", PORT_LINE):
+        if name not in DESIGN_PORTS:
+            raise FlowError(f"port {name} is not a data port of {DESIGN}")
+        if name in ports:
+            raise FlowError(f"port {name} printed twice")
         ports[name] = (slack_ns(setup, f"port {name} setup"),
                        slack_ns(hold, f"port {name} hold"))
-    if not ports:
-        raise FlowError("the timing session printed no port")
+    missing = [name for name in DESIGN_PORTS if name not in ports]
+    if missing:
+        raise FlowError(f"the timing session gave no slack for port {', '.join(missing)}")
     return corners, ports
 
 
@@ -194,6 +237,14 @@ def figures(work, stamp, inputs):
     corners, ports = read_check(check.read_text(errors="replace"))
     agree("setup slack", setup, worst(corners, 0))
     agree("hold slack", hold, worst(corners, 1))
+
+    # Seconds in one source fail the agreement above, seconds in both only this.
+    check_unit("setup slack", setup)
+    check_unit("hold slack", hold)
+    for kind, slacks in (("corner", corners), ("port", ports)):
+        for name, (setup_own, hold_own) in slacks.items():
+            check_unit(f"{kind} {name} setup", setup_own)
+            check_unit(f"{kind} {name} hold", hold_own)
 
     return {
         "liberty": views,

@@ -17,6 +17,7 @@ RTL = ROOT / "rtl" / "jabram_bist.sv"
 
 FIGURE = "unknown_bits"
 FIGURE_LINE = re.compile(rf"{FIGURE} = (\d+)")
+HIDDEN_START = re.compile(r"^unknown start in mode (\d): ce and we known", re.M)
 PASSED = "jabram_bist_reset_tb: PASS"
 FAILED = "jabram_bist_reset_tb: FAIL"
 
@@ -33,7 +34,9 @@ def unknown_bits(log, returncode):
     """Return the count of unknown output bits that the testbench printed.
 
     The testbench stops with a non-zero code exactly when it finds unknown
-    bits, so a code that disagrees with its verdict and figure means a crash.
+    bits or an unknown start that left ce and we known, so a code that
+    disagrees with its verdict and figure means a crash. A hidden start has no
+    figure of its own, so it stops the script instead.
     """
     lines = [line.strip() for line in log.splitlines()
              if line.strip().startswith(FIGURE)]
@@ -43,6 +46,11 @@ def unknown_bits(log, returncode):
     if match is None:
         raise BenchError(f"unreadable line: {lines[0]!r}")
     count = int(match.group(1))
+
+    hidden = HIDDEN_START.findall(log)
+    if hidden:
+        raise BenchError(f"an unknown start left ce and we known in mode "
+                         f"{', '.join(hidden)}")
 
     passed = PASSED in log
     failed = FAILED in log

@@ -66,6 +66,48 @@ module jabram_bist_reset_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Unknown start, kept out of the mask
+    // -------------------------------------------------------------------------
+
+    // An unknown start must reach ce or we as unknown, as it would in gates,
+    // rather than read as a start not taken. start is unknown for two cycles
+    // and then 0, and the launch is watched for six cycles from the first.
+    localparam int START_CYCLES = 6;
+
+    int hidden_starts = 0;
+
+    task automatic unknown_start(input logic [1:0] start_mode);
+        int unknown_cycles = 0;
+
+        rst_n = 1'b0;
+        start = 1'b0;
+        mode  = start_mode;
+        check_cycles(2, "reset before unknown start");
+
+        rst_n = 1'b1;
+        check_cycles(2, "idle before unknown start");
+
+        start = 1'bx;
+        for (int cycle = 0; cycle < START_CYCLES; cycle++) begin
+            if (cycle == 2)
+                start = 1'b0;
+            @(negedge clk);
+            #1;
+            if ((ce !== 1'b0 && ce !== 1'b1) || (we !== 1'b0 && we !== 1'b1))
+                unknown_cycles++;
+        end
+
+        if (unknown_cycles == 0) begin
+            $display("unknown start in mode %0d: ce and we known on every cycle",
+                     start_mode);
+            hidden_starts++;
+        end else begin
+            $display("unknown start in mode %0d: ce or we unknown on %0d of %0d cycles",
+                     start_mode, unknown_cycles, START_CYCLES);
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
     // Sequence
     // -------------------------------------------------------------------------
 
@@ -73,7 +115,8 @@ module jabram_bist_reset_tb;
     // of the controller has settled, and inputs change only then. Q stays
     // unknown throughout, so the diagonal and full runs also show that an
     // unknown Q only counts as wrong and never spreads into bits_ok or the
-    // flags. The second reset comes with start and mode unknown again.
+    // flags. The second reset comes with start and mode unknown again. Each
+    // unknown start ends in a reset, which must clear what it left unknown.
     initial begin
         repeat (2) @(negedge clk);
         #1;
@@ -102,6 +145,13 @@ module jabram_bist_reset_tb;
         check_cycles(1672, "full");
         $display("full run: done %b, fail %b, bits_ok %0d", done, fail, bits_ok);
 
+        for (int start_mode = 0; start_mode < 4; start_mode++)
+            unknown_start(2'(start_mode));
+
+        rst_n = 1'b0;
+        start = 1'b0;
+        check_cycles(2, "last reset");
+
         unknown_bits = 0;
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if (unknown_mask[bit_index])
@@ -111,6 +161,10 @@ module jabram_bist_reset_tb;
         if (unknown_bits != 0) begin
             $display("jabram_bist_reset_tb: FAIL");
             $fatal(1, "unknown outputs after reset");
+        end
+        if (hidden_starts != 0) begin
+            $display("jabram_bist_reset_tb: FAIL");
+            $fatal(1, "an unknown start left ce and we known");
         end
         $display("jabram_bist_reset_tb: PASS");
         $finish;

@@ -60,6 +60,37 @@ def planted_copy(fault, folder, source=RTL):
     return planted
 
 
+# Start logic as data flow, and the same logic under an if, which reads an
+# unknown start as a start not taken.
+START_FLOW = """\
+            started       <= started || start;
+            running       <= running ? !sequence_end : taking;
+            sequence_mode <= taking ? mode : sequence_mode;
+            marching      <= taking ? mode == MODE_FULL || mode == MODE_MARCH
+                                    : marching && !(running && march_end);
+"""
+START_UNDER_IF = """\
+            if (taking) begin
+                started       <= 1'b1;
+                running       <= 1'b1;
+                sequence_mode <= mode;
+                marching      <= mode == MODE_FULL || mode == MODE_MARCH;
+            end else begin
+                running       <= running && !sequence_end;
+                marching      <= marching && !(running && march_end);
+            end
+"""
+
+
+def start_under_if(folder):
+    text = RTL.read_text()
+    assert text.count(START_FLOW) == 1
+    copy = folder / "start_under_if" / RTL.name
+    copy.parent.mkdir(parents=True)
+    copy.write_text(text.replace(START_FLOW, START_UNDER_IF))
+    return copy
+
+
 def run_reset_script(rtl, folder):
     result = subprocess.run(
         [sys.executable, str(ROOT / "scripts" / "reset_bench.py"), "--rtl", str(rtl)],
@@ -97,6 +128,10 @@ def test_reset(tmp_path):
     assert re.search(r"^unknown_bits = 0$", output, re.MULTILINE)
     assert "diagonal run: done 1, fail 1, bits_ok 0" in output
     assert "full run: done 1, fail 1, bits_ok 0" in output
+    for mode in range(4):
+        assert re.search(rf"^unknown start in mode {mode}: ce or we unknown on [1-6] of 6 cycles$",
+                         output, re.MULTILINE)
+    assert "ce and we known" not in output
 
 
 def test_reset_script_clean(tmp_path):
@@ -131,6 +166,31 @@ def test_reset_bench_catches_unknown_launch(tmp_path):
     code, output = run_bench([*RESET_BENCH, broken], tmp_path)
     assert code != 0
     assert re.search(r"^unknown_bits = 2$", output, re.MULTILINE)
+
+
+def test_start_under_if_runs_the_patterns(tmp_path):
+    # The copy differs only for an unknown start, so the pattern bench passes.
+    code, output = run_bench([*PATTERN_BENCH, start_under_if(tmp_path)], tmp_path)
+    assert code == 0, output
+    assert "jabram_bist_tb: PASS" in output
+
+
+def test_reset_bench_catches_hidden_start(tmp_path):
+    code, output = run_bench([*RESET_BENCH, start_under_if(tmp_path)], tmp_path)
+    assert code != 0
+    assert re.search(r"^unknown_bits = 0$", output, re.MULTILINE)
+    assert "jabram_bist_reset_tb: FAIL" in output
+    for mode in (1, 2, 3):
+        assert f"unknown start in mode {mode}: ce and we known on every cycle" in output
+    # the diagonal mode reaches the pins through kick either way
+    assert re.search(r"^unknown start in mode 0: ce or we unknown", output, re.MULTILINE)
+
+
+def test_reset_script_refuses_hidden_start(tmp_path):
+    code, stdout, stderr = run_reset_script(start_under_if(tmp_path), tmp_path)
+    assert code != 0
+    assert stdout == ""
+    assert "an unknown start left ce and we known in mode 1, 2, 3" in stderr
 
 
 def test_reset_script_reports_missing_reset(tmp_path):
@@ -168,6 +228,14 @@ FAIL_LOG = "unknown_bits = 3\njabram_bist_reset_tb: FAIL\nFATAL: unknown outputs
 def test_log_known_answers():
     assert reset_bench.unknown_bits(PASS_LOG, 0) == 0
     assert reset_bench.unknown_bits(FAIL_LOG, 1) == 3
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_log_hidden_start(count):
+    log = (f"unknown start in mode 2: ce and we known on every cycle\n"
+           f"unknown_bits = {count}\njabram_bist_reset_tb: FAIL\n")
+    with pytest.raises(reset_bench.BenchError, match="unknown start left ce and we known in mode 2"):
+        reset_bench.unknown_bits(log, 1)
 
 
 @pytest.mark.parametrize(

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -29,7 +30,7 @@ def dated(path, offset_s):
 
 
 def work_folder(tmp_path, report="flow_report.json", route="flow_route.json",
-                check="flow_check.log", step="flow_step.log"):
+                check="flow_check_all_ports.log", step="flow_step.log"):
     """A run's folder from the cases, outputs dated after the stamp."""
     work = tmp_path / "work"
     logs = work / "logs" / "sky130hd" / "jabram_bist" / "base"
@@ -67,6 +68,9 @@ def test_known_run(tmp_path):
     assert result["liberty"] == {"slow": "sky130_fd_sc_hd__ss_n40C_1v44.lib",
                                  "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
     assert result["ports"]["fail"] == pytest.approx((-1.000474, 5.678311))
+    assert sorted(result["ports"]) == sorted(flow_figures.DESIGN_PORTS)
+    assert len(flow_figures.DESIGN_PORTS) == 54
+    assert "clk" not in flow_figures.DESIGN_PORTS
 
 
 def test_printed_figures(tmp_path, capsys):
@@ -127,6 +131,27 @@ def test_bad_report(tmp_path, case, reason):
         flow_figures.figures(work, stamp, inputs)
 
 
+def test_report_and_session_in_seconds(tmp_path):
+    # Both sources in seconds agree with each other, so only the unit clue
+    # catches them.
+    work, _, stamp, inputs = work_folder(tmp_path, report="flow_report_all_seconds.json",
+                                         check="flow_check_seconds.log")
+    with pytest.raises(FlowError, match=re.escape("setup slack: slack -2.75914e-08 ns "
+                                                  "looks like seconds")):
+        flow_figures.figures(work, stamp, inputs)
+
+
+@pytest.mark.parametrize("value", [0.0, 1e-6, -1e-6, 0.001, -27.5914])
+def test_slack_in_ns(value):
+    assert flow_figures.check_unit("setup slack", value) == value
+
+
+@pytest.mark.parametrize("value", [-2.7591369e-08, 2.4411e-10, 9.9e-7, -5e-12])
+def test_slack_in_seconds(value):
+    with pytest.raises(FlowError, match="looks like seconds"):
+        flow_figures.check_unit("setup slack", value)
+
+
 @pytest.mark.parametrize("case, reason", [
     ("flow_route_no_count.json", "no detailedroute__route__drc_errors"),
     ("flow_route_fraction.json", "not a count"),
@@ -162,8 +187,39 @@ def test_bad_timing_session(tmp_path, case, reason):
         flow_figures.figures(work, stamp, inputs)
 
 
+@pytest.mark.parametrize("case, reason", [
+    ("flow_check_port_inf.log", "unreadable port line: 'port start setup_ns inf "),
+    ("flow_check_port_nan.log", "unreadable port line: 'port mode[1] setup_ns nan "),
+    ("flow_check_port_empty.log", "unreadable port line: 'port ce setup_ns  hold_ns "),
+    ("flow_check_port_unit.log", "unreadable port line: 'port fail setup_ns 1.0e+30s "),
+    ("flow_check_port_missing.log", "gave no slack for port rst_n"),
+    ("flow_check_port_twice.log", "port din[3] printed twice"),
+    ("flow_check_six_ports.log", "gave no slack for port rst_n, mode[0], dout[1], "),
+])
+def test_port_dropped_from_session(tmp_path, case, reason):
+    work, _, stamp, inputs = work_folder(tmp_path, check=case)
+    with pytest.raises(FlowError, match=re.escape(reason)):
+        flow_figures.figures(work, stamp, inputs)
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("port we setup_ns 0.816296 hold_ns 0.586115", "port we setup_ns 0.816296",
+     "unreadable port line: 'port we setup_ns 0.816296'"),
+    ("timing check end", "port clk setup_ns 1.0 hold_ns 1.0\ntiming check end",
+     "port clk is not a data port of jabram_bist"),
+    ("corner fast setup_ns 0.15728352399008838 hold_ns 0.24410962830953328",
+     "corner fast setup_ns 0.15728352399008838 hold_ns inf",
+     "unreadable corner line: 'corner fast "),
+])
+def test_session_line_refused(old, new, reason):
+    text = (CASES / "flow_check_all_ports.log").read_text()
+    assert text.count(old) == 1
+    with pytest.raises(FlowError, match=re.escape(reason)):
+        flow_figures.read_check(text.replace(old, new))
+
+
 def test_check_setup_report_must_be_empty():
-    text = (CASES / "flow_check.log").read_text().replace(
+    text = (CASES / "flow_check_six_ports.log").read_text().replace(
         "check_setup end", "Warning: There is 1 input port missing set_input_delay.\n"
         "  clk\ncheck_setup end")
     with pytest.raises(FlowError, match="check_setup found"):

@@ -51,11 +51,20 @@ The macro has the ports below. Every input is a static CMOS gate and every outpu
 
 Inputs must be set up 1 ns before the rising edge of CLK and held until its falling edge. Q is valid from the access time until the next read, and is held through write and idle cycles. From power-up until the first read Q is undefined and can sit near mid-rail (0.69 V on one bit in the access bench at ss, schematic). With CE low, or with the clock stopped low, the word lines stay low, RFOOT stays high and every bitline is held at VDD.
 
-The march self-test controller `jabram_bist` drives the macro in the pattern bench through d_cosim. It launches each access on the falling edge of CLK, so the inputs are set up half a period before the rising edge that starts the access, and it samples Q on the rising edge after that access, while the macro still holds Q. Its diagonal mode writes word i with only bit i set, reads all 16 words, writes the inverse background, reads again, and counts the correct bits into `bits_ok` (512 when all are right, an unknown bit counting as wrong). The March C- mode with a sliding diagonal is reserved and not built yet.
+The march self-test controller `jabram_bist` drives the macro in the pattern bench through d_cosim. It launches each access on the falling edge of CLK, so the inputs are set up half a period before the rising edge that starts the access, and it samples Q on the rising edge after that access, while the macro still holds Q. The compare of each read then takes four more rising edges (four 4-bit counts, two pair sums, their sum, and the accumulation), so that every step has a whole period at the slow corner. Its modes are given in the next table. In every mode `bits_ok` starts at 512 and loses one for each bit read wrong (an unknown bit counting as wrong), floored at 0, and `done` and `fail` rise with the compare of the last read.
+
+| Mode | Sequence | Reads |
+|---|---|---|
+| 0 | diagonal pattern: word i written with only bit i set, every word read, the inverse written, every word read again | 32 |
+| 1 | March C- on four backgrounds, then the sliding diagonal | 832 |
+| 2 | March C- ⇕(w0); ⇑(r0,w1); ⇑(r1,w0); ⇓(r0,w1); ⇓(r1,w0); ⇕(r0) on the solid (0x0000), checkerboard (0x5555 and 0xAAAA on alternate words), row-stripe (0x0000 and 0xFFFF) and column-stripe (0x5555) backgrounds | 320 |
+| 3 | sliding diagonal: in pass p of 16, word w holds 1 << ((w + p) mod 16), every word is read, the inverse is written and every word is read again | 512 |
+
+The macro's real-number model, `model/jabram_model.sv`, has the ports of the macro and takes its timing, read current, bitline capacitance, sense trip, keeper, leakage, coupling and write time as parameters. Its access time is the sum of the clock branch, the word-line driver, the RFOOT stage, the bitline fall (C_RBL times the swing to the trip, over the net read current), the sense, and the output latch and Q driver. RBL is a real voltage in each column, stepped every 10 ps.
 
 ## 3. Results
 
-The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ran it in a clean clone of this tree, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. signoff's own report calls these figures met on the schematic, because the periphery around the extracted column is not drawn. The full list of open rows is `signoff/pending`.
+The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ran it in a clean clone of this tree, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. signoff's own report calls these figures met on the schematic, because the periphery around the extracted column is not drawn. Every row is met, and the run ended in SIGNOFF PASS for both configurations. `signoff/pending` holds one item, `probe_names`: signoff does not rename probes of the columns inside the macro for the extraction, so the macro benches name the extraction's cell nodes themselves and check every measured cell at its rails before its edge.
 
 | Row | Figure | Limit | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
@@ -67,12 +76,19 @@ The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ra
 | write_time | 1.28 ns | at most 2 | write | ss | extracted column |
 | standby_current | 9.05 uA | at most 25 | standby | ff | extracted column |
 | supply_current | 0.158 mA | at most 0.4 | power | tt | extracted column |
+| model_access | 0.95% to 2.07% | at most 15% | model | tt ss ff sf fs | model against extracted column |
+| march_failures | 0 | at most 0 | march | none (Icarus) | model |
+| march_reads | 832 words | at least 80 | march | none (Icarus) | model |
 | reset_unknown | 0 bits | at most 0 | reset | none (Icarus) | RTL |
+| setup_slack | 0.311 ns | at least 0 | flow | hd ss_n40C_1v44 and ff_n40C_1v95 | routed controller |
+| hold_slack | 0.177 ns | at least 0 | flow | hd ss_n40C_1v44 and ff_n40C_1v95 | routed controller |
+| route_violations | 0 | at most 0 | flow | none | routed controller |
 | access_typical (stretch) | 1.10 ns | at most 3 | access | tt | extracted column |
 | pattern_low_supply (stretch) | 512 bits | at least 512 | pattern | tt at 1.35 V | extracted column |
 | column_area (reported) | 478.7 um2 | none | lvs of the column | none | layout |
 | q_hold | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | extracted column |
 | ce_blocks_write | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | extracted column |
+| q_min_hold | 0.565 ns at -40 C, 0.627 ns at 125 C | at least 0.5 | access | ff at -40 C and 125 C | extracted column |
 | write_readback | 16 bits at each corner, after a 0x0000 read | at least 16 | write | tt ss ff sf fs | extracted column |
 | write_margin | 366 mV, worst of 40 | at least 0 | wslice | fs | extracted column |
 | write_margin_spread | 0.070 | at most 0.222 | wslice | fs, 40 samples | extracted column |
@@ -85,8 +101,11 @@ The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ra
 | slice_read_access | 2.63 ns, worst of 10 | at most 5 | readslice | ss, 10 samples | extracted column |
 | slice_rbl_margin | 790 mV, worst of 10 | at least 150 | readslice | ff, 10 samples | extracted column |
 | slice_rbl_margin_weak_keeper | 895 mV, worst of 10 | at least 150 | readslice | sf, 10 samples | extracted column |
+| read_current | 42.4 uA | at least 25 | model | ss | extracted column |
 
-The rows model_access, march_failures, march_reads, setup_slack, hold_slack and route_violations are not measured yet, because the macro model, the March C- bench and the controller's flow are not built.
+The model bench measures the far cell's net read current, the bitline capacitance, the sense trip and delay, the driver delays and the write time in block simulations at each corner, runs the model in Icarus with them and runs the macro's own access simulation. The model's access times are 1.082, 2.072, 0.862, 0.952 and 1.779 ns at tt, ss, ff, sf and fs, against 1.098, 2.099, 0.880, 0.971 and 1.796 ns on the transistors. The routed controller has 791 instances (176 of them taps) and 7,229 um2 of cells in a 14,332 um2 die, and the flow took 3.2 minutes. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the timing diagram, the model's agreement, the march cases and the plots.
+
+The four planted faults were each caught by the run. A WREN driver width typed as 1.6 for 16 moved write_time at ss to 2.23 ns. A read driver length of 1 um for 0.15 um, in the cell netlist and the column layout together, moved the model bench's read current at ss to 20.9 uA (and its access times to 3.12 ns in the model and 3.17 ns on the transistors, outside CI). A controller without the reset of fail left 1 unknown output bit. A missing RFOOT contact in the layout failed the column's LVS.
 
 The write margin at fs has a mean of 447 mV and a sigma of 31.2 mV over its 40 samples, so the mean less 4.5 sigma (the point that 256 cells with at most 0.1% of macros failing need) is 307 mV. The worst unaddressed word line in the pattern bench, read at the far column, rose by 13.8 mV (ff). The far column's RFOOT rose to 61 mV during the read at ss and 116 mV at tt (access bench). In the leak bench at ff the far column's RBL and that of a copy with every read foot grounded both dip, by 8.2 mV and 9.9 mV, and the dip is word-line coupling at the falling edge. 0.2 ns before that edge, after 20 ns of the read phase, the grounded copy's RBL sits only 0.43 mV below the real one, because the 15 off read stacks leak about 1 nA in all, so in this kit a grounded foot would cost almost nothing at the specified corners. The hold margin ranged from 524 mV to 593 mV at ff and from 558 mV to 624 mV at ss. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um). The block benches at the crossings of the ranges are in doc/crossings.rst, and every one of them met its row.
 
@@ -102,27 +121,30 @@ The corners are locked as below. In this kit's models fs is the slow-n, fast-p c
 
 The drawn column is 4.03 um wide at its pitch and 116.9 um tall. It holds the 16 cells at a 5.88 um pitch (23.7 um2 a cell), the replica row above them, and the precharge, the sense and the write driver below them ([doc/column_layout.png](doc/column_layout.png)). It passes Magic's full rules and KLayout's deck with no error and matches its schematic in LVS (149 devices, 56 ports). Word lines, the replica line and RFOOT run in metal 1 across the column, the bitlines in metal 2 in the order WBL, RBL, VSS, VDD, WBLB. Its wiring capacitance is 172.5 fF, of which RBL takes about 22 fF.
 
-The CI run took 21.8 minutes of wall time with `-j 8` on 8 cores and 151 core-minutes in all. The table gives the core-minutes of each bench in that run, from the times of its run folders.
+The CI run took 31.5 minutes of wall time with `-j 8` on 8 cores and about 200 core-minutes in all. signoff started the 1.35 V pattern only when the first five pattern runs had ended, so the wall time is about two pattern runs and the faults. The table gives the core-minutes of each bench in that run, from the times of its run folders.
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| pattern | 6 | 74.3 | 13.1 |
-| wslice | 80 | 14.5 | 0.4 |
-| write | 5 | 12.6 | 2.6 |
-| qhold | 5 | 12.5 | 2.5 |
-| standby | 1 | 10.7 | 10.7 |
-| readslice | 30 | 9.4 | 0.4 |
-| power | 1 | 6.0 | 6.0 |
-| leak | 1 | 4.7 | 4.7 |
-| access | 2 | 4.6 | 2.3 |
-| faults (write at ss, reset) | 2 | about 3 | 2.5 |
-| hold, offcurrent, reset, column | 87 | under 2 | under 0.1 |
+| pattern | 6 | 81.1 | 14.0 |
+| wslice | 80 | 19.2 | 0.6 |
+| qhold | 5 | 15.5 | 3.2 |
+| model | 5 | 15.4 | 3.3 |
+| write | 5 | 13.6 | 2.9 |
+| access | 4 | 11.5 | 3.6 |
+| standby | 1 | 11.1 | 11.1 |
+| readslice | 30 | 9.5 | 0.4 |
+| power | 1 | 5.7 | 5.7 |
+| leak | 1 | 5.0 | 5.0 |
+| flow | 1 | 3.7 (on 2 threads) | 3.7 |
+| march | 1 | 2.5 | 2.5 |
+| faults (write at ss, model at ss, reset) | 3 | about 6 | 3 |
+| hold, offcurrent, reset | 82 | under 1 | under 0.1 |
 
-A whole-macro run peaks at 2.6 GB (pattern at tt, measured with /usr/bin/time). On a 2-core machine the same work would take about 80 minutes, which was not run.
+A whole-macro run peaks at 2.6 GB (pattern at tt, measured with /usr/bin/time). On a 2-core machine the same work would take about 100 minutes, within the limit of 120 minutes; this was not run.
 
 ## 4. Use
 
-The tools that the project needs are `signoff` (the sign-off command, which must be installed on the machine), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout for the column, Python 3 with numpy and pytest, GNU make and patch, and the SKY130 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The tools that the project needs are `signoff` (the sign-off command, which must be installed on the machine), ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout for the column, Python 3 with numpy and pytest, GNU make and patch, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the controller's flow, and the SKY130 kit under `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 The main job, the 64-cycle pattern of the whole macro at the typical corner, runs with
 
@@ -132,7 +154,7 @@ The main job, the 64-cycle pattern of the whole macro at the typical corner, run
 
     make test
 
-`make layout-png` draws doc/column_layout.png with the klayout module of `$PYTHON_EXE`, and `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst). `.ci/run` gives signoff one job a core, and no more jobs than the free memory holds at 2.6 GB each, the peak of a whole-macro run.
+`make layout-png` draws doc/column_layout.png with the klayout module of `$PYTHON_EXE`, and `make crossings` runs the block benches at the crossings of the ranges (doc/crossings.rst). `make plots` runs the access bench at ss and ff, the hold bench at ff, the write-margin slice at fs with 40 samples and the access bench over supply and temperature at tt and ss, and draws the datasheet's plots from those runs with `scripts/plots.py`, which needs matplotlib beside numpy (matplotlib 3.11 from PyPI was used). `make flow` runs the stock OpenROAD flow on the controller into build/flow (`$FLOW_HOME` must name OpenROAD-flow-scripts), and `make march` runs the March C- bench around the model. `.ci/run` gives signoff one job a core, and no more jobs than the free memory holds at 2.6 GB each, the peak of a whole-macro run.
 
 ## 5. Repository
 
@@ -146,9 +168,11 @@ The folders hold the following.
 | benches/ | ngspice decks, and the script that types out their pin vectors |
 | rtl/ | the march controller and its d_cosim wrapper |
 | tb/ | Icarus testbenches of the controller |
-| scripts/ | Python measurement code |
+| model/ | the real-number model of the macro |
+| flow/ | the stock-flow script of the controller, its settings and constraints |
+| scripts/ | Python measurement code, the model, march and flow benches, and the plot generator |
 | tests/ | pytest tests, their cases and the planted faults |
 | signoff/ | the locked limits, the macro and column configurations and the pending list |
-| doc/ | design review, design failures, crossings, standby leakage and the column plot |
+| doc/ | datasheet, design review, design failures, crossings, standby leakage and the plots |
 
-The files `cells/row_decoder.spice`, `netlist/column.spice`, `netlist/jabram.spice` and `benches/*.vec` are generated by the scripts beside them and are committed with them; `make test` checks that they are up to date. `doc/column_layout.png` is drawn by `layout/render.py`. Every other netlist and deck is hand-written, and the column layout is drawn by `layout/column.tcl` at build time and never committed.
+The files `cells/row_decoder.spice`, `netlist/column.spice`, `netlist/jabram.spice` and `benches/*.vec` are generated by the scripts beside them and are committed with them; `make test` checks that they are up to date. `doc/column_layout.png` is drawn by `layout/render.py`, and the other PNGs in doc/ by `scripts/plots.py` from the runs of `make plots`. Every other netlist and deck is hand-written, and the column layout is drawn by `layout/column.tcl` at build time and never committed.
