@@ -367,7 +367,7 @@ With CE low, or with the clock stopped, the word lines stay low, RFOOT stays
 high and every bitline is held at VDD. The supply current at 50 MHz with
 alternating writes and reads of complementary words (addresses 5 and 10) is
 0.158 mA at tt (power bench, extracted), against at most 0.4 mA, which is
-3.2 pJ a cycle at 1.8 V. The off current per um at ff is 0.214 nA/um for
+5.7 pJ a cycle at 1.8 V. The off current per um at ff is 0.214 nA/um for
 nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um)
 (offcurrent bench, schematic devices).
 
