@@ -64,7 +64,7 @@ The macro's real-number model, `model/jabram_model.sv`, has the ports of the mac
 
 ## 3. Results
 
-The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ran it in a clean clone of this tree, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. signoff's own report calls these figures met on the schematic, because the periphery around the extracted column is not drawn. Every row is met, and the run ended in SIGNOFF PASS for both configurations. `signoff/pending` holds one item, `probe_names`: signoff does not rename probes of the columns inside the macro for the extraction, so the macro benches name the extraction's cell nodes themselves and check every measured cell at its rails before its edge.
+The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ran it in a clean clone of this tree, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. signoff's own report calls these figures met on the schematic, because the periphery around the extracted column is not drawn. Every row is met, and the run ended in SIGNOFF PASS for both configurations. `signoff run signoff/jabram.toml --release` on the same tree also ended in SIGNOFF PASS, so no item stops a release. `signoff/pending` holds one item, `probe_names`: signoff does not rename probes of the columns inside the macro for the extraction, so the macro benches name the extraction's cell nodes themselves and check every measured cell at its rails before its edge.
 
 | Row | Figure | Limit | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ra
 | slice_rbl_margin_weak_keeper | 895 mV, worst of 10 | at least 150 | readslice | sf, 10 samples | extracted column |
 | read_current | 42.4 uA | at least 25 | model | ss | extracted column |
 
-The model bench measures the far cell's net read current, the bitline capacitance, the sense trip and delay, the driver delays and the write time in block simulations at each corner, runs the model in Icarus with them and runs the macro's own access simulation. The model's access times are 1.082, 2.072, 0.862, 0.952 and 1.779 ns at tt, ss, ff, sf and fs, against 1.098, 2.099, 0.880, 0.971 and 1.796 ns on the transistors. The routed controller has 791 instances (176 of them taps) and 7,229 um2 of cells in a 14,332 um2 die, and the flow took 3.2 minutes. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the timing diagram, the model's agreement, the march cases and the plots.
+The model bench measures the far cell's net read current, the bitline capacitance, the sense trip and delay, the driver delays and the write time in block simulations at each corner, runs the model in Icarus with them and runs the macro's own access simulation. The model's access times are 1.082, 2.072, 0.862, 0.952 and 1.779 ns at tt, ss, ff, sf and fs, against 1.098, 2.099, 0.880, 0.971 and 1.796 ns on the transistors. The routed controller has 791 instances (176 of them taps) and 7,229 um2 of cells in a 14,332 um2 die, and the flow took 2.9 minutes in the CI run. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the timing diagram, the model's agreement, the march cases and the plots.
 
 The four planted faults were each caught by the run. A WREN driver width typed as 1.6 for 16 moved write_time at ss to 2.23 ns. A read driver length of 1 um for 0.15 um, in the cell netlist and the column layout together, moved the model bench's read current at ss to 20.9 uA (and its access times to 3.12 ns in the model and 3.17 ns on the transistors, outside CI). A controller without the reset of fail left 1 unknown output bit. A missing RFOOT contact in the layout failed the column's LVS.
 
@@ -121,26 +121,26 @@ The corners are locked as below. In this kit's models fs is the slow-n, fast-p c
 
 The drawn column is 4.03 um wide at its pitch and 116.9 um tall. It holds the 16 cells at a 5.88 um pitch (23.7 um2 a cell), the replica row above them, and the precharge, the sense and the write driver below them ([doc/column_layout.png](doc/column_layout.png)). It passes Magic's full rules and KLayout's deck with no error and matches its schematic in LVS (149 devices, 56 ports). Word lines, the replica line and RFOOT run in metal 1 across the column, the bitlines in metal 2 in the order WBL, RBL, VSS, VDD, WBLB. Its wiring capacitance is 172.5 fF, of which RBL takes about 22 fF.
 
-The CI run took 31.5 minutes of wall time with `-j 8` on 8 cores and about 200 core-minutes in all. signoff started the 1.35 V pattern only when the first five pattern runs had ended, so the wall time is about two pattern runs and the faults. The table gives the core-minutes of each bench in that run, from the times of its run folders.
+The CI run took 26.6 minutes of wall time with `-j 8` on 8 cores and about 175 core-minutes in all. signoff started the 1.35 V pattern only when the first five pattern runs had ended, so the wall time is about two pattern runs and the faults. The table gives the core-minutes of each bench in that run, from the times of its run folders.
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| pattern | 6 | 81.1 | 14.0 |
-| wslice | 80 | 19.2 | 0.6 |
-| qhold | 5 | 15.5 | 3.2 |
-| model | 5 | 15.4 | 3.3 |
-| write | 5 | 13.6 | 2.9 |
-| access | 4 | 11.5 | 3.6 |
-| standby | 1 | 11.1 | 11.1 |
-| readslice | 30 | 9.5 | 0.4 |
-| power | 1 | 5.7 | 5.7 |
+| pattern | 6 | 73.8 | 13.1 |
+| model | 5 | 13.4 | 2.9 |
+| wslice | 80 | 13.0 | 0.3 |
+| write | 5 | 12.1 | 2.7 |
+| qhold | 5 | 11.7 | 2.4 |
+| standby | 1 | 10.1 | 10.1 |
+| access | 4 | 9.3 | 2.5 |
+| readslice | 30 | 8.4 | 0.4 |
+| power | 1 | 5.4 | 5.4 |
 | leak | 1 | 5.0 | 5.0 |
-| flow | 1 | 3.7 (on 2 threads) | 3.7 |
-| march | 1 | 2.5 | 2.5 |
+| flow | 1 | 2.9 (on 2 threads) | 2.9 |
+| march | 1 | 2.3 | 2.3 |
 | faults (write at ss, model at ss, reset) | 3 | about 6 | 3 |
 | hold, offcurrent, reset | 82 | under 1 | under 0.1 |
 
-A whole-macro run peaks at 2.6 GB (pattern at tt, measured with /usr/bin/time). On a 2-core machine the same work would take about 100 minutes, within the limit of 120 minutes; this was not run.
+A whole-macro run peaks at 2.6 GB (pattern at tt, measured with /usr/bin/time). On a 2-core machine the same work would take about 90 minutes, within the limit of 120 minutes; this was not run.
 
 ## 4. Use
 
