@@ -121,7 +121,7 @@ The corners are locked as below. In this kit's models fs is the slow-n, fast-p c
 
 The drawn column is 4.03 um wide at its pitch and 116.9 um tall. It holds the 16 cells at a 5.88 um pitch (23.7 um2 a cell), the replica row above them, and the precharge, the sense and the write driver below them ([doc/column_layout.png](doc/column_layout.png)). It passes Magic's full rules and KLayout's deck with no error and matches its schematic in LVS (149 devices, 56 ports). Word lines, the replica line and RFOOT run in metal 1 across the column, the bitlines in metal 2 in the order WBL, RBL, VSS, VDD, WBLB. Its wiring capacitance is 172.5 fF, of which RBL takes about 22 fF.
 
-The CI run took 26.6 minutes of wall time with `-j 8` on 8 cores and about 175 core-minutes in all. signoff started the 1.35 V pattern only when the first five pattern runs had ended, so the wall time is about two pattern runs and the faults. The table gives the core-minutes of each bench in that run, from the times of its run folders.
+The clean-clone CI run of commit 131d6e6 took 26.6 minutes of wall time with `-j 8` on 8 cores and about 175 core-minutes in all. signoff started the 1.35 V pattern only when the first five pattern runs had ended, so the wall time is about two pattern runs and the faults. The table gives the core-minutes of each bench in that run, from the times of its run folders.
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
