@@ -25,9 +25,13 @@ let half = v(vdd)[0] / 2
 let low = 0.1 * v(vdd)[0]
 let high = 0.9 * v(vdd)[0]
 
-* last Q crossing in each read phase
+* last Q crossing and first Q movement in each read phase
 * A failed meas keeps its old value, so each is preset to a value that fails.
+* The first movement is Q leaving its old rail by 10% of VDD. The read at
+* 55 ns moves every bit up and the one at 65 ns every bit down, so an early
+* pass of the precharged value shows in one of the two.
 let worst = 0
+let first = 1
 let settled = 1
 let read = 0
 while read lt 2
@@ -38,51 +42,29 @@ while read lt 2
   let bit = 0
   while bit lt 16
     let tq = 1
+    let tmove = 0
     let vend = half
     meas tran tq when v(q$&bit)=$&half cross=last from=$&edge to=$&stop
     meas tran vend find v(q$&bit) at=$&stop
-    let late = tq - tclk
-    let worst = worst + (late - worst) * (late gt worst)
     if read eq 0
+      meas tran tmove when v(q$&bit)=$&low rise=1 from=$&edge to=$&stop
       let settled = settled * (vend gt high)
     else
+      meas tran tmove when v(q$&bit)=$&high fall=1 from=$&edge to=$&stop
       let settled = settled * (vend lt low)
     end
+    let late = tq - tclk
+    let worst = worst + (late - worst) * (late gt worst)
+    let early = tmove - tclk
+    let first = first + (early - first) * (early lt first)
     let bit = bit + 1
   end
   let read = read + 1
 end
 let read_ns = worst * 1e9
 let q_settled = settled
-print read_ns q_settled
-
-* hold of Q, clock to the first movement of any bit
-* Q leaves its old rail by 10% of VDD. The read at 55 ns moves every bit up
-* and the one at 65 ns every bit down, so an early pass of the precharged
-* value shows in one of the two.
-let first = 1
-let read = 0
-while read lt 2
-  let edge = 55n + 10n * read
-  let stop = edge + 5n
-  let tclk = 0
-  meas tran tclk when v(clk)=$&half rise=1 from=$&edge to=$&stop
-  let bit = 0
-  while bit lt 16
-    let tq = 0
-    if read eq 0
-      meas tran tq when v(q$&bit)=$&low rise=1 from=$&edge to=$&stop
-    else
-      meas tran tq when v(q$&bit)=$&high fall=1 from=$&edge to=$&stop
-    end
-    let early = tq - tclk
-    let first = first + (early - first) * (early lt first)
-    let bit = bit + 1
-  end
-  let read = read + 1
-end
 let q_hold_ns = first * 1e9
-print q_hold_ns
+print read_ns q_settled q_hold_ns
 
 * far foot of the read row while its word line is high
 * The window runs between the 90% crossings of RWL at column 15, so that the

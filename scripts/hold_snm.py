@@ -17,6 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice_text import subckt  # noqa: E402
+
 CELL = "bitcell"
 STEP_V = 0.002
 SUPPLY_PORT = re.compile(r"v(dd|ss|pwr|gnd|pb|nb)", re.I)
@@ -24,35 +27,6 @@ SUPPLY_PORT = re.compile(r"v(dd|ss|pwr|gnd|pb|nb)", re.I)
 # ------------------------------------------------------------------------------
 # Netlist handling
 # ------------------------------------------------------------------------------
-
-
-def subckt(text, name):
-    """Ports and body lines of one .subckt, continuation lines joined."""
-    joined = []
-    for line in text.replace("\r", "").split("\n"):
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line.strip())
-
-    start = None
-    for index, line in enumerate(joined):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            start = index
-            break
-    if start is None:
-        raise ValueError(f"no .subckt {name} in the netlist")
-
-    ports = [word for word in joined[start].split()[2:] if "=" not in word]
-    body = []
-    for line in joined[start + 1:]:
-        if line.lower().startswith(".ends"):
-            return ports, body
-        if line.lower().startswith(".subckt"):
-            raise ValueError(f".subckt {name} holds a nested .subckt")
-        body.append(line)
-    raise ValueError(f".subckt {name} has no .ends")
 
 
 def device(line):

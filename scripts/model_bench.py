@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_parameters as measure  # noqa: E402
+from spice_text import joined_lines, subckt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -37,32 +38,6 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 # Netlist text
 # ------------------------------------------------------------------------------
-
-
-def joined_lines(text):
-    """Lines with SPICE continuation lines folded into the line above."""
-    lines = []
-    for line in text.replace("\r", "").split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subckt(text, name):
-    """Ports and body lines of .subckt name."""
-    lines = joined_lines(text)
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            body = []
-            for inner in lines[index + 1:]:
-                if inner.strip().lower().startswith(".ends"):
-                    return [word for word in words[2:] if "=" not in word], body
-                body.append(inner)
-            raise BenchError(f".subckt {name} has no .ends")
-    raise BenchError(f"the netlist holds no .subckt {name}")
 
 
 def column_is_extracted(netlist):

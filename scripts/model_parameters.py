@@ -53,8 +53,11 @@ def read_table(path, names):
 
 
 def printed_figure(log, name):
-    """The number of the one line 'name = number' in an ngspice log."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
+    """The number of the one line 'name = number' in an ngspice log.
+
+    ngspice prefixes the name with its plot (tran16.name) when the vector was
+    made in an earlier plot."""
+    pattern = re.compile(rf"^\s*(?:\w+\.)?{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
     found = pattern.findall(log)
     if len(found) != 1:
         raise MeasureError(f"expected one line '{name} = number', found {len(found)}")

@@ -16,7 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
-FIGURE_LINE = r"^(?:\S+\.)?{name}\s*=\s*(\S+)\s*$"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from model_parameters import printed_figure  # noqa: E402
+
 WHERE_WORD = re.compile(r"^(temp|vdd)=(-?[0-9.]+)$")
 
 # ------------------------------------------------------------------------------
@@ -50,28 +52,13 @@ def read_wrdata(path, vectors):
     return time, table[:, 1::2]
 
 
-def run_figure(text, name):
-    """The one value that a run log prints under `name`."""
-    pattern = re.compile(FIGURE_LINE.format(name=re.escape(name)), re.M)
-    found = pattern.findall(text)
-    if len(found) != 1:
-        raise ValueError(f"expected one {name} line, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ValueError(f"unreadable {name}: {found[0]!r}") from None
-    if not np.isfinite(value):
-        raise ValueError(f"{name} is not finite")
-    return value
-
-
 def sample_figures(folder, name):
     """One figure from each mismatch sample's run log under folder."""
     logs = sorted(Path(folder).glob("*_sample_*/run.log"))
     logs = [log for log in logs if "_search_" not in log.parent.name]
     if not logs:
         raise ValueError(f"no sample runs under {folder}")
-    return np.array([run_figure(log.read_text(), name) for log in logs])
+    return np.array([printed_figure(log.read_text(), name) for log in logs])
 
 
 def access_grid(values_path, row):

@@ -217,6 +217,13 @@ def test_printed_figure():
     assert measure.printed_figure("read_ns = 1.097940e+00\nq_settled = 1\n", "read_ns") == pytest.approx(1.09794)
 
 
+def test_printed_figure_with_plot_prefix():
+    text = "other = 3\ntran16.write_margin_mv = 4.6406250000e+02\n"
+    assert measure.printed_figure(text, "write_margin_mv") == pytest.approx(464.0625)
+    with pytest.raises(MeasureError):
+        measure.printed_figure("tran16.read_ns = 1\nread_ns = 2\n", "read_ns")
+
+
 @pytest.mark.parametrize("log", ["q_settled = 1\n", "read_ns = 1\nread_ns = 2\n", "read_ns = fast\n",
                                  "read_ns = nan\n"])
 def test_missing_or_garbled_figure_fails(log):

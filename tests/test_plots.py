@@ -51,22 +51,6 @@ def test_wrdata_missing_fails(tmp_path):
 # Run logs
 # -----------------------------------------------------------------------------
 
-def test_figure_with_plot_prefix():
-    text = "other = 3\ntran16.write_margin_mv = 4.6406250000e+02\n"
-    assert plots.run_figure(text, "write_margin_mv") == pytest.approx(464.0625)
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "write_margin_mv = 1\nwrite_margin_mv = 2\n",
-    "write_margin_mv = 4.6e+0x\n",
-    "write_margin_mv = nan\n",
-])
-def test_figure_missing_twice_or_garbled_fails(text):
-    with pytest.raises(ValueError):
-        plots.run_figure(text, "write_margin_mv")
-
-
 def test_sample_figures_skip_search_runs(tmp_path):
     for name, value in [("fs_sample_1", 430.0), ("fs_sample_2", 410.0),
                         ("fs_search_0_sample_1", 1.0)]:
