@@ -53,11 +53,36 @@ ra3       low_src   a3   1k
 * ------------------------------------------------------------------------------
 xcontrol  clk ce we repl_sense rden wren wren_b pre_b wrst_b olat olat_b lopen lopen_b
 +         vdd 0  control
-xdecoder  a0 a1 a2 a3 rden wren
-+         wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+         rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+         rfoot0 rfoot1 rfoot2 rfoot3 rfoot4 rfoot5 rfoot6 rfoot7 rfoot8 rfoot9 rfoot10 rfoot11 rfoot12 rfoot13 rfoot14 rfoot15
-+         repl vdd vdd 0  row_decoder
+xpredecoder  a0 a1 a2 a3
++            pre0_0 pre0_1 pre0_2 pre0_3 pre1_0 pre1_1 pre1_2 pre1_3  vdd 0  predecoder
+xheader   rden wren vwl vdd  vdd 0  wl_header
+xrow0     pre0_0 pre1_0  rden wren  wwl0 rwl0 rfoot0  vwl  vdd 0  row_cell
+xrow1     pre0_1 pre1_0  rden wren  wwl1 rwl1 rfoot1  vwl  vdd 0  row_cell
+
+* One row cell, on the lines of row 15, stands for rows 2 to 15, each of its
+* lines joined to those of rows 2 to 15 in the far column.
+xidle     pre0_3 pre1_3  rden wren  wwl_idle rwl_idle rfoot_idle  vwl  vdd 0  row_cell
+
+xreplica  rden wren repl vwl  vdd 0  replica_driver
+
+* gates and drivers of the other 13 rows
+* Their 26 driver PMOS are off, with their sources on vwl. They take four
+* devices, as the kit's models end at 100 um. The NMOS keep their channel at
+* VDD, as an unselected row gate's stack sits charged. Of the predecoded
+* lines only PRE0_0 and PRE0_1 move here; they also carry rows 4, 8, 12 and
+* 5, 9, 13.
+xload_rden_p    vdd  rden     vdd  vdd  sky130_fd_pr__pfet_01v8  w=32.5  l=0.15  ad=9.425 as=9.425 pd=65.58 ps=65.58
+xload_rden_n    vdd  rden     vdd  0    sky130_fd_pr__nfet_01v8  w=32.5  l=0.15  ad=9.425 as=9.425 pd=65.58 ps=65.58
+xload_wren_p    vdd  wren     vdd  vdd  sky130_fd_pr__pfet_01v8  w=32.5  l=0.15  ad=9.425 as=9.425 pd=65.58 ps=65.58
+xload_wren_n    vdd  wren     vdd  0    sky130_fd_pr__nfet_01v8  w=32.5  l=0.15  ad=9.425 as=9.425 pd=65.58 ps=65.58
+xload_vwl0      0    vdd      vwl  vdd  sky130_fd_pr__pfet_01v8  w=91    l=0.15  ad=26.39 as=26.39 pd=182.6 ps=182.6
+xload_vwl1      0    vdd      vwl  vdd  sky130_fd_pr__pfet_01v8  w=91    l=0.15  ad=26.39 as=26.39 pd=182.6 ps=182.6
+xload_vwl2      0    vdd      vwl  vdd  sky130_fd_pr__pfet_01v8  w=91    l=0.15  ad=26.39 as=26.39 pd=182.6 ps=182.6
+xload_vwl3      0    vdd      vwl  vdd  sky130_fd_pr__pfet_01v8  w=91    l=0.15  ad=26.39 as=26.39 pd=182.6 ps=182.6
+xload_pre0_0_p  vdd  pre0_0   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15  ad=0.731 as=0.731 pd=5.62 ps=5.62
+xload_pre0_0_n  vdd  pre0_0   vdd  0    sky130_fd_pr__nfet_01v8  w=18    l=0.15  ad=5.22 as=5.22 pd=36.58 ps=36.58
+xload_pre0_1_p  vdd  pre0_1   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15  ad=0.731 as=0.731 pd=5.62 ps=5.62
+xload_pre0_1_n  vdd  pre0_1   vdd  0    sky130_fd_pr__nfet_01v8  w=18    l=0.15  ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * wire estimates of the macro's top level
 cpre_b    pre_b     0  10f
@@ -268,9 +293,12 @@ crepl_return  repl_sense  0           15f
 * ------------------------------------------------------------------------------
 .include $ROOT/netlist/column.spice
 
-xcolumn   wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+         rwl0_15 rwl1_15 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+         rfoot0_15 rfoot1_15 rfoot2 rfoot3 rfoot4 rfoot5 rfoot6 rfoot7 rfoot8 rfoot9 rfoot10 rfoot11 rfoot12 rfoot13 rfoot14 rfoot15
+xcolumn   wwl0 wwl1 wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle
++         wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle
++         rwl0_15 rwl1_15 rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
++         rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
++         rfoot0_15 rfoot1_15 rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle
++         rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle
 +         repl_15 pre_b wren_b wrst_b low_src so vdd 0  column
 cso       so        0  3f
 xlatch_q  so olat olat_b q  vdd 0  latch

@@ -3,8 +3,8 @@ jabram write margin through the real write path, kept after restore
 * wslice.sp  write margin of the far column through decoder and control
 * ==============================================================================
 
-* The search moves only VHEADER, the source of the decoder's word-line
-* header, while the decoder's gates and every other block run from VDD.
+* The search moves only VHEADER, the source of the word-line header, while
+* the row cells, the replica driver and every other block run from VDD.
 
 * ------------------------------------------------------------------------------
 * Supplies and parameters
@@ -31,17 +31,18 @@ vclk      clk_src    0  pwl(0 0  2n 0  2.15n {vdd}  7n {vdd}  7.15n 0)
 vce       ce_src     0  pwl(0 0  0.5n 0  0.65n {vdd})
 vwe       we_src     0  pwl(0 0  0.5n 0  0.65n {vdd})
 vlow      low_src    0  0
+vhigh     high_src   0  {vdd}
 vdata     data_src   0  {vdd * one}
 
-rclk      clk_src    clk    200
-rce       ce_src     ce     1k
-rwe       we_src     we     1k
-ra0       low_src    a0     1k
-ra1       low_src    a1     1k
-ra2       low_src    a2     1k
-ra3       low_src    a3     1k
-rdata     data_src   dl     1k
-cdl       dl         0      5f
+rclk      clk_src    clk        200
+rce       ce_src     ce         1k
+rwe       we_src     we         1k
+rsel0     high_src   sel0       1k
+rsel1     high_src   sel1       1k
+ridle0    low_src    idle_sel0  1k
+ridle1    low_src    idle_sel1  1k
+rdata     data_src   dl         1k
+cdl       dl         0          5f
 
 * ------------------------------------------------------------------------------
 * Control
@@ -75,13 +76,29 @@ clopen    lopen    0  20f
 clopen_b  lopen_b  0  20f
 
 * ------------------------------------------------------------------------------
-* Row decoder, row 0 addressed
+* Word-line header, row 0 and the idle rows, replica driver
 * ------------------------------------------------------------------------------
-xdecoder  a0 a1 a2 a3 rden wren
-+         wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+         rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+         rfoot0 rfoot1 rfoot2 rfoot3 rfoot4 rfoot5 rfoot6 rfoot7 rfoot8 rfoot9 rfoot10 rfoot11 rfoot12 rfoot13 rfoot14 rfoot15
-+         repl vwl_supply vdd 0  row_decoder
+xheader   rden wren vwl vwl_supply  vdd 0  wl_header
+xrow0     sel0 sel1  rden wren  wwl0 rwl0 rfoot0  vwl  vdd 0  row_cell
+
+* One row cell stands for the 15 idle rows, each of its lines joined to
+* those of rows 1 to 15 in the column.
+xidle     idle_sel0 idle_sel1  rden wren  wwl_idle rwl_idle rfoot_idle  vwl  vdd 0  row_cell
+
+xreplica  rden wren repl vwl  vdd 0  replica_driver
+
+* gates and drivers of the other 14 rows
+* Their 28 driver PMOS are off, with their sources on vwl. They take four
+* devices, as the kit's models end at 100 um. The NMOS keep their channel at
+* VDD, as an unselected row gate's stack sits charged.
+xload_rden_p    vdd  rden     vdd  vdd  sky130_fd_pr__pfet_01v8  w=35    l=0.15  ad=10.15 as=10.15 pd=70.58 ps=70.58
+xload_rden_n    vdd  rden     vdd  0    sky130_fd_pr__nfet_01v8  w=35    l=0.15  ad=10.15 as=10.15 pd=70.58 ps=70.58
+xload_wren_p    vdd  wren     vdd  vdd  sky130_fd_pr__pfet_01v8  w=35    l=0.15  ad=10.15 as=10.15 pd=70.58 ps=70.58
+xload_wren_n    vdd  wren     vdd  0    sky130_fd_pr__nfet_01v8  w=35    l=0.15  ad=10.15 as=10.15 pd=70.58 ps=70.58
+xload_vwl0      0    vdd      vwl  vdd  sky130_fd_pr__pfet_01v8  w=98    l=0.15  ad=28.42 as=28.42 pd=196.6 ps=196.6
+xload_vwl1      0    vdd      vwl  vdd  sky130_fd_pr__pfet_01v8  w=98    l=0.15  ad=28.42 as=28.42 pd=196.6 ps=196.6
+xload_vwl2      0    vdd      vwl  vdd  sky130_fd_pr__pfet_01v8  w=98    l=0.15  ad=28.42 as=28.42 pd=196.6 ps=196.6
+xload_vwl3      0    vdd      vwl  vdd  sky130_fd_pr__pfet_01v8  w=98    l=0.15  ad=28.42 as=28.42 pd=196.6 ps=196.6
 
 * ------------------------------------------------------------------------------
 * Word line 0 and replica line across 16 columns
@@ -190,11 +207,14 @@ xreplica14  0  repl_14  0  0  sky130_fd_pr__nfet_01v8  w=1.42 l=0.15  ad=0.412 a
 * ------------------------------------------------------------------------------
 * Column 15
 * ------------------------------------------------------------------------------
-* The idle rows and the read port of row 0 reach it straight from the decoder.
+* The idle rows and the read port of row 0 reach it straight from their row cells.
 xcolumn
-+ wwl0_15 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ rfoot0 rfoot1 rfoot2 rfoot3 rfoot4 rfoot5 rfoot6 rfoot7 rfoot8 rfoot9 rfoot10 rfoot11 rfoot12 rfoot13 rfoot14 rfoot15
++ wwl0_15 wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle
++ wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle wwl_idle
++ rwl0 rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
++ rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle rwl_idle
++ rfoot0 rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle
++ rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle rfoot_idle
 + repl_15 pre_b wren_b wrst_b dl so vdd 0  column
 cso       so  0  3f
 
@@ -248,6 +268,7 @@ let trials = 1 + 7 * searched
 while direction lt 2
   let written = 1 - direction
   alterparam one = $&written
+  reset
   let low = 0.4 * supply
   let high = 1.1 * supply
   let trial = 0
@@ -257,8 +278,7 @@ while direction lt 2
     else
       let level = (low + high) / 2
     end
-    alterparam level = $&level
-    reset
+    alter vheader = $&level
     run
 
     * cell at its rails just before the clock edge
