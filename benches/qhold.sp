@@ -13,8 +13,10 @@ vdd vdd 0 {vdd}
 * from 60 ns has CE low with WE high, address B and D at 0x5AA5, which a
 * macro ignoring CE would write into B. Word 6 (C) is written 0xA55A at
 * 75 ns while Q must hold, and B is read at 85 ns.
+* Only a 1 ns cap, so the step grows between edges. Crossings read off the
+* wider steps move the timing figures by tens of ps, towards their limits.
 .options klu
-.tran 20p 95n 0 50p
+.tran 20p 95n 0 1n
 
 .control
 set num_threads=1

@@ -496,8 +496,10 @@ xramp_q   so_ramp   vdd 0  q_ramp  vdd 0  latch
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+* Only a 1 ns cap, so the step grows between edges. Crossings read off the
+* wider steps move the timing figures by a few ps.
 .options klu
-.tran 20p 47n 0 50p
+.tran 20p 47n 0 1n
 
 .control
 set num_threads=1
