@@ -2,6 +2,9 @@
 # Makefile  Builds, logic testbenches and generated files of jabram
 # =============================================================================
 
+# Huge pages for ngspice's heap, as in CI
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 IVERILOG  := iverilog -g2012 -Wall
 VVP       := vvp -n
 PYTHON    := python3

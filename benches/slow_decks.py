@@ -21,20 +21,14 @@ def slow_copy(name, text):
     lines = text.split("\n")
     changed = {".param period = 10": f".param period = {PERIOD_NS}",
                ".tran 20p {(20 + 6.5 * period) * 1n} 0 50p": ".tran 20p {(20 + 6.5 * period) * 1n} 0 200p",
-               ".tran 20p {(20 + 7.5 * period) * 1n} 0 1n": ".tran 20p {(20 + 7.5 * period) * 1n} 0 200p",
+               ".tran 20p {(20 + 7.5 * period) * 1n} 0 50p": ".tran 20p {(20 + 7.5 * period) * 1n} 0 200p",
                f'.model stimulus d_source(input_file="$ROOT/benches/{name}.vec")':
                f'.model stimulus d_source(input_file="$ROOT/benches/{name}_25mhz.vec")'}
-    notes = {"* Only a 1 ns cap, so the step grows between edges. Crossings read off the":
-             "* A 200 ps cap, so that the long idle phases of the slower clock keep the",
-             "* wider steps move the timing figures by tens of ps, towards their limits.":
-             "* step near the edges that the floor search reads."}
     found = 0
     for index, line in enumerate(lines):
         if line in changed:
             lines[index] = changed[line]
             found += 1
-        elif line in notes:
-            lines[index] = notes[line]
     if found != 3:
         raise ValueError(f"{name}.sp: period, analysis or vector line not found once each")
     banner = f"* {name}.sp  "

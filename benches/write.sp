@@ -16,10 +16,8 @@ vdd vdd 0 {vdd}
 * read path before the timed writes of 0xFFFF, 0x0000 and 0xFFFF in the third
 * to fifth cycles (45, 55 and 65 ns at 100 MHz). After an idle cycle word 3
 * is read, so Q shows whether the last write survived the restore.
-* Only a 1 ns cap, so the step grows between edges. Crossings read off the
-* wider steps move the timing figures by tens of ps, towards their limits.
 .options klu
-.tran 20p {(20 + 7.5 * period) * 1n} 0 1n
+.tran 20p {(20 + 7.5 * period) * 1n} 0 50p
 
 .control
 set num_threads=1

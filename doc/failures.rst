@@ -254,3 +254,61 @@ failed. Cut again on the new line as the same slip (w=48 typed as w=4.8), it
 left write_time at ss at 1.38 ns, because the new WREN driver has a wide
 margin. The planted fault is now a length of 1.8 um typed for 0.18 um on the
 same device, which gave 2.47 ns (write bench at ss, extracted column).
+
+6. Bench cost
+=============
+
+6.1 The write slice re-parsed its circuit for every trial
+---------------------------------------------------------
+
+Each write-slice run bisects the header supply in 16 transients of 11 ns, and
+each trial set the level with ``alterparam`` and ``reset``, which re-parses the
+whole netlist with the kit's models. A profile of one run at fs showed about
+1.3 s of re-parse, 1.1 s of operating point and 1.7 s of transient for each
+trial, 65 s in all. The level is now set with ``alter`` on the header source,
+and the circuit is re-parsed only when the written value changes, because that
+value also sets the cells' initial conditions. The run took 55 s and gave the
+same figures (478.1 and 471.1 mV for sample 1 at fs).
+
+6.2 Placing the whole decoder made the write slice 2.5 times longer
+-------------------------------------------------------------------
+
+The repair that let the write slice place the decoder instead of copying its
+devices also placed 16 rows of drivers, of which the slice uses one. Its 120
+runs in CI took 47 core-minutes instead of 19. The decoder is now a
+predecoder, a header, 16 repeated row cells and a replica driver, and the
+slices place the header, the rows they use, one row cell for the idle rows and
+the replica driver. A first version left out the idle rows' loads, so RDEN,
+WREN and the word lines rose about 40 ps early and the header node dipped
+11 mV more. Lumped loads now stand for the idle rows' gates on RDEN and WREN
+and their drivers' junctions on the header node. With their NMOS channels at
+0 V they made the read slice 5 ps slow, because an unselected row gate's
+stack sits charged, so the NMOS loads now sit at VDD. Without mismatch the
+slices then agree with the old ones within 1 ps on every edge but one word
+line, 7 ps later in the write slice, and the write margin at fs within
+0.13 mV. A search run of the write slice at fs now takes 14 to 17 s.
+
+6.3 A 1 ns step cap moved the read at 1.2 V out of its window
+-------------------------------------------------------------
+
+With the 1 ns cap that the pattern bench uses, the access bench at ss read
+1.894 ns instead of 1.891 ns at 1.5 V, but at 1.2 V several Q bits crossed half
+of VDD after the end of the 5 ns window, so lv_read_access gave no figure.
+Crossings read between wider steps move, and Q rises slowly at 1.2 V, 4.87 ns
+after the clock edge. Against a 20 ps cap, the 1 ns cap moved the read at ss
+by 9 ps and the first movement of Q by 42 ps, where the 50 ps cap moved them
+by 6 and 1 ps. The access bench keeps its 50 ps cap.
+
+6.4 A 1 ns step cap met the floating-bitline row by sampling its dip coarsely
+-----------------------------------------------------------------------------
+
+The same cap on the write bench cut each run by half, and in the CI run of
+commit f17ed93 lv_floating_bitline read 50.2% of VDD at ss, 1.2 V, against
+49.6% with the 50 ps cap, so the row passed. The figure is the lowest level
+of a slowly drooping line, and wider steps sample that dip less finely, while
+at ss, 1.5 V the same cap read 1 point lower. A row must not be met by a
+coarser measure, so the write bench keeps its 50 ps cap. The qhold and
+read-slice decks keep the 1 ns cap: at ss it moved olat_hold_slack from 0.810
+to 0.804 ns, the word-line levels at the falling-edge events by at most 0.08%
+of VDD against a limit of 10%, slice_read_ns from 1.889 to 1.892 ns and the
+read-slice bitline margin by 0.1 mV.
