@@ -117,7 +117,7 @@ fs      fs (slow n, fast p)  1.5 V    -40 C        typical
 
 The table gives every row of the specification and of the project with its
 figure, as ``.ci/run`` ran ``signoff run signoff/jabram.toml`` in a clean
-clone of commit 67f6d08. The plots of the read waveform, the write-margin
+clone of commit 5e25ccf. The plots of the read waveform, the write-margin
 histogram and the access time over supply and temperature were drawn by
 ``make plots`` from runs of the landed circuit before the 1.2 V rebuild
 (commit f651104), and were not drawn again. A figure taken over mismatch samples is the worst sample.
@@ -185,7 +185,7 @@ not drawn.
      - extracted
      - power
    * - model_access
-     - 0.98% to 2.29%
+     - 0.98% to 2.17%
      - at most 15%
      - tt ss ff sf fs
      - model against extracted
@@ -263,13 +263,13 @@ not drawn.
      - extracted
      - access
    * - write_margin
-     - 366 mV, worst of 40
+     - 387 mV, worst of 40
      - at least 0
      - fs
      - extracted
      - wslice
    * - write_margin_spread
-     - 0.086
+     - 0.091
      - at most 0.222
      - fs, 40 samples
      - extracted
@@ -293,43 +293,43 @@ not drawn.
      - extracted
      - standby
    * - wl_at_olat_close
-     - 0.154% of VDD (ff)
+     - 0.152% of VDD (ff)
      - at most 10%
      - tt ss ff sf fs
      - extracted
      - qhold
    * - wl_at_restore
-     - 0.161% of VDD (ff)
+     - 0.208% of VDD (ff)
      - at most 10%
      - tt ss ff sf fs
      - extracted
      - qhold
    * - wl_at_lopen
-     - 0.319% of VDD (fs)
+     - 0.313% of VDD (ff)
      - at most 10%
      - tt ss ff sf fs
      - extracted
      - qhold
    * - olat_hold_slack
-     - 0.287 ns (ff)
+     - 0.286 ns (ff)
      - at least 0
      - tt ss ff sf fs
      - extracted
      - qhold
    * - slice_read_access
-     - 2.18 ns, worst of 10
+     - 2.32 ns, worst of 10
      - at most 5 ns
      - ss, 10 samples
      - extracted
      - readslice
    * - slice_rbl_margin
-     - 802 mV, worst of 10
+     - 797 mV, worst of 10
      - at least 150 mV
      - ff, 10 samples
      - extracted
      - readslice
    * - slice_rbl_margin_weak_keeper
-     - 910 mV, worst of 10
+     - 905 mV, worst of 10
      - at least 150 mV
      - sf, 10 samples
      - extracted
@@ -388,9 +388,9 @@ against at least 250 mV. Its butterfly at ff for the nominal cell is below.
 The write margin is the lowest word-line level at which a write through the
 decoder, driver and control sequence still flips the far cell and keeps it
 after the restore, below VDD, at fs with 40 mismatch samples (wslice bench,
-extracted). The worst of 40 is 366 mV, the mean 437 mV and the sigma 37.7 mV,
+extracted). The worst of 40 is 387 mV, the mean 449 mV and the sigma 40.9 mV,
 so the mean less 4.5 sigma, the point that 256 cells with at most 0.1% of
-macros failing need, is 267 mV. Both write directions at the full word line
+macros failing need, is 265 mV. Both write directions at the full word line
 were kept after the restore in all 40 samples at ff.
 
 .. image:: write_margin_histogram.png
@@ -493,7 +493,7 @@ temperature (pattern bench, extracted column, ``make lowvoltage``). The rows
 below hold it at 1.2 V to the specification's timing and margins, and run in
 CI (low-voltage document, section 3).
 
-The figures are those of the clean-clone CI run of commit 67f6d08, on the
+The figures are those of the clean-clone CI run of commit 5e25ccf, on the
 extracted column.
 
 .. list-table::
@@ -513,15 +513,15 @@ extracted column.
      - at most 2 ns
      - ss
    * - lv_write_margin
-     - 163 mV, worst of 40
+     - 186 mV, worst of 40
      - at least 0
      - fs
    * - lv_write_margin_spread
-     - 0.144
+     - 0.133
      - at most 0.222
      - fs
    * - lv_rbl_margin
-     - 459 mV, worst of 10
+     - 455 mV, worst of 10
      - at least 150 mV
      - ff and sf
    * - lv_hold_margin

@@ -405,7 +405,7 @@ inside the schematic periphery unless marked.
      - serious
      - The whole-macro decks with long idle phases take a 1 ns step cap, the
        new rows are short benches, and the sweeps run under make targets.
-     - clean-clone CI run of 67f6d08: 37.7 min and 255 core-min, over the 200 core-min budget, listed as ci_cost.
+     - clean-clone CI run of 5e25ccf: 39.7 min and 268 core-min on a slower machine, over the 200 core-min budget, listed as ci_cost (M4).
    * - B4
      - A Liberty view judged in CI would cost hours.
      - serious
@@ -427,14 +427,14 @@ inside the schematic periphery unless marked.
      - minor
      - LOPEN_B is now a NAND of the active-low terms, so the latches open
        through an NMOS stack and one PMOS stage.
-     - qhold, wl_at_lopen 0.319% of VDD at worst (fs); pattern at 1.2 V, 512 bits at every corner.
+     - qhold, wl_at_lopen 0.313% of VDD at worst (ff); pattern at 1.2 V, 512 bits at every corner.
    * - L1
      - CI took 39.6 min and 255 core-min, not the 26.6 min and 175 core-min
        in the README.
      - serious
      - Profile of the pattern bench and the step cap above; the README quotes
        the run it names.
-     - clean-clone CI run of 67f6d08, 255 core-min; open as ci_cost.
+     - pattern profile in the README, section 3; clean-clone CI run of 5e25ccf, 268 core-min; open as ci_cost (M4).
    * - L2
      - The macro stops at 1.2 V cold: the input latches repeat the first
        access.
@@ -460,9 +460,60 @@ inside the schematic periphery unless marked.
      - The row decoder has a header-source port (VHEADER), and the write
        slice places the whole decoder with only that port on the searched
        supply.
-     - slice tests; write_margin 366 mV worst of 40 at fs, lv_write_margin 163 mV at fs, 1.2 V.
+     - slice tests; the write slice now places the header, row cells and replica driver (M2); write_margin 387 mV worst of 40 at fs, lv_write_margin 186 mV at fs, 1.2 V.
    * - L6
      - The foot's benefit is small in this kit at 16 rows.
      - minor
      - None. The datasheet says so.
      - leak bench, grounded_leak_mv at ff.
+
+7. Review of the 1.2 V rebuild
+==============================
+
+A review of the rebuilt periphery at commit 62df2eb ran a clean-clone CI
+run, the power bench with each block on its own supply and the read slice with
+mismatch at ss, 1.2 V. The table gives each finding with its fix and the row
+or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - M1
+     - The rebuild raised the supply current at tt, 1.8 V, 50 MHz from
+       0.158 mA to 0.269 mA, mostly in the input latches and control.
+     - serious
+     - Input latches with a cell of their own and a resized chain that
+       drives them, with a supply_current_budget row.
+     - none yet; not built in this step.
+   * - M2
+     - The write slice placed the whole decoder, and its 120 runs cost
+       47 core-minutes in CI.
+     - moderate
+     - The decoder is a predecoder, a header, 16 repeated row cells and a
+       replica driver, each a file of its own. The slices place the header,
+       their rows, one row cell for the idle rows with lumped loads, and the
+       replica driver (the design failures, section 6.2).
+     - slice tests; write slice at fs, 40 samples: worst 386.7 mV, mean
+       449.1 mV, sigma 40.9 mV at 1.5 V and worst 185.6 mV at 1.2 V; a
+       search run takes 14 to 17 s instead of 42 to 44 s.
+   * - M3
+     - The read at 1.2 V misses 5 ns under mismatch at ss.
+     - serious
+     - A read-slice row at ss, 1.2 V, with the margin taken back in the read
+       path.
+     - none yet; not built in this step.
+   * - M4
+     - CI costs more than its budget of 200 core-minutes.
+     - serious
+     - Profile of the pattern bench, the write slice on row cells without a
+       re-parse for every trial, and the 1 ns step cap on the write, qhold
+       and read-slice decks (the design failures, sections 6.1 to 6.3).
+     - clean-clone CI run of 5e25ccf: 39.7 min and 268 core-min on a
+       slower machine, the pattern bench alone 108 core-min; open as
+       ci_cost.

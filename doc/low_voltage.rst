@@ -242,7 +242,7 @@ so both edges keep their order.
 The rows below are the project's own, run by ``signoff run`` in CI at
 1.2 V with each corner at its own temperature. None is part of the locked
 specification. The results are those of the clean-clone CI run of commit
-67f6d08 (extracted column in the schematic periphery, hold on the schematic
+5e25ccf (extracted column in the schematic periphery, hold on the schematic
 cell).
 
 .. list-table::
@@ -267,17 +267,17 @@ cell).
    * - lv_write_margin
      - word-line margin of a kept write, worst of 40
      - at least 0
-     - 163 mV
+     - 186 mV
      - wslice, fs
    * - lv_write_margin_spread
      - sigma over mean, 40 samples
      - at most 0.222
-     - 0.144
+     - 0.133
      - wslice, fs
    * - lv_rbl_margin
      - RBL after a 20 ns read phase less the trip, worst of 10
      - at least 150 mV
-     - 459 mV (ff)
+     - 455 mV (ff)
      - readslice, ff and sf
    * - lv_hold_margin
      - hold margin, worst of 40, at -40 C and 125 C

@@ -33,7 +33,7 @@ The diagram shows the signal flow of one access.
   +---------------------------------+
 ```
 
-CLK high is the access phase and CLK low the precharge phase. The address is predecoded from the latched address onto eight predecoded lines before the rising edge, and the clock enters each row only at its NAND3 row gate, through RDEN or WREN. At the falling edge RDEN and WREN fall first, and the replica row tells control when every word line is below threshold. Only then does the output latch close, do the bitlines restore and do the input latches open. Inputs may therefore change from the falling edge on. The replica line runs through a replica cell in every column (the three word-line gates of a bitcell, with no storage) in the same metal 1 as the word lines, and control senses it after the last column. Word lines, RFOOT and the replica line are chains of one segment a column, with the resistance of the drawn metal (2.19 ohm a segment for the 0.23 um lines, 1.26 ohm for the 0.40 um RFOOT).
+CLK high is the access phase and CLK low the precharge phase. The address is predecoded from the latched address onto eight predecoded lines before the rising edge, and the clock enters each row only at its NAND3 row gate, through RDEN or WREN. Each row's two NAND3 gates and its WWL, RWL and RFOOT drivers form one row cell, which the decoder repeats 16 times beside the predecoder, the word-line header and the replica driver. At the falling edge RDEN and WREN fall first, and the replica row tells control when every word line is below threshold. Only then does the output latch close, do the bitlines restore and do the input latches open. Inputs may therefore change from the falling edge on. The replica line runs through a replica cell in every column (the three word-line gates of a bitcell, with no storage) in the same metal 1 as the word lines, and control senses it after the last column. Word lines, RFOOT and the replica line are chains of one segment a column, with the resistance of the drawn metal (2.19 ohm a segment for the 0.23 um lines, 1.26 ohm for the 0.40 um RFOOT).
 
 ## 2. Interface
 
@@ -64,7 +64,7 @@ The macro's real-number model, `model/jabram_model.sv`, has the ports of the mac
 
 ## 3. Results
 
-The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ran it in a clean clone of this tree, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. signoff's own report calls these figures met on the schematic, because the periphery around the extracted column is not drawn. Every row of the specification is met. signoff/column.toml ended in SIGNOFF PASS and signoff/jabram.toml in SIGNOFF OPEN, because two of the project's own rows at 1.2 V (lv_write_time and lv_floating_bitline, marked open) are missed and stand in `signoff/pending` with their best figures. The release run was not repeated on this tree. `signoff/pending` also holds `lv_pattern`, which runs under `make lowvoltage` until lv_write_time is met, and `probe_names`: signoff does not rename probes of the columns inside the macro for the extraction, so the macro benches name the extraction's cell nodes themselves and check every measured cell at its rails before its edge.
+The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ran it in a clean clone of commit 5e25ccf, with the bench and corner that made it. Every whole-macro and column figure comes from the drawn column, extracted with its wiring capacitance and standing for all 16 columns, inside the schematic periphery with estimated wire loads (netlist: extracted column). The hold figure comes from the schematic cell. signoff's own report calls these figures met on the schematic, because the periphery around the extracted column is not drawn. Every row of the specification is met. signoff/column.toml ended in SIGNOFF PASS and signoff/jabram.toml in SIGNOFF OPEN, because two of the project's own rows at 1.2 V (lv_write_time and lv_floating_bitline, marked open) are missed and stand in `signoff/pending` with their best figures. The release run was not repeated on this tree. `signoff/pending` also holds `ci_cost`, because CI still takes more than its budget (below). `signoff/pending` also holds `lv_pattern`, which runs under `make lowvoltage` until lv_write_time is met, and `probe_names`: signoff does not rename probes of the columns inside the macro for the extraction, so the macro benches name the extraction's cell nodes themselves and check every measured cell at its rails before its edge.
 
 | Row | Figure | Limit | Bench | Corner | Netlist |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ra
 | write_time | 1.11 ns | at most 2 | write | ss | extracted column |
 | standby_current | 8.63 uA | at most 25 | standby | ff | extracted column |
 | supply_current | 0.269 mA | at most 0.4 | power | tt | extracted column |
-| model_access | 0.98% to 2.29% | at most 15% | model | tt ss ff sf fs | model against extracted column |
+| model_access | 0.98% to 2.17% | at most 15% | model | tt ss ff sf fs | model against extracted column |
 | march_failures | 0 | at most 0 | march | none (Icarus) | model |
 | march_reads | 832 words | at least 80 | march | none (Icarus) | model |
 | reset_unknown | 0 bits | at most 0 | reset | none (Icarus) | RTL |
@@ -90,31 +90,31 @@ The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ra
 | ce_blocks_write | 16 bits at each corner | at least 16 | qhold | tt ss ff sf fs | extracted column |
 | q_min_hold | 0.638 ns at -40 C, 0.870 ns at 125 C | at least 0.5 | access | ff at -40 C and 125 C | extracted column |
 | write_readback | 16 bits at each corner, after a 0x0000 read | at least 16 | write | tt ss ff sf fs | extracted column |
-| write_margin | 366 mV, worst of 40 | at least 0 | wslice | fs | extracted column |
-| write_margin_spread | 0.086 | at most 0.222 | wslice | fs, 40 samples | extracted column |
+| write_margin | 387 mV, worst of 40 | at least 0 | wslice | fs | extracted column |
+| write_margin_spread | 0.091 | at most 0.222 | wslice | fs, 40 samples | extracted column |
 | write_kept_hot | 40 of 40 samples kept after the restore | at least 1 each | wslice | ff, 40 samples | extracted column |
 | standby_bitlines | 1 (every RBL, WBL and WBLB at VDD) | at least 1 | standby | ff | extracted column |
-| wl_at_olat_close | 0.154% of VDD, worst corner ff | at most 10% | qhold | tt ss ff sf fs | extracted column |
-| wl_at_restore | 0.161% of VDD, worst corner ff | at most 10% | qhold | tt ss ff sf fs | extracted column |
-| wl_at_lopen | 0.319% of VDD, worst corner fs | at most 10% | qhold | tt ss ff sf fs | extracted column |
-| olat_hold_slack | 0.287 ns, worst corner ff | at least 0 | qhold | tt ss ff sf fs | extracted column |
-| slice_read_access | 2.18 ns, worst of 10 | at most 5 | readslice | ss, 10 samples | extracted column |
-| slice_rbl_margin | 802 mV, worst of 10 | at least 150 | readslice | ff, 10 samples | extracted column |
-| slice_rbl_margin_weak_keeper | 910 mV, worst of 10 | at least 150 | readslice | sf, 10 samples | extracted column |
+| wl_at_olat_close | 0.152% of VDD, worst corner ff | at most 10% | qhold | tt ss ff sf fs | extracted column |
+| wl_at_restore | 0.208% of VDD, worst corner ff | at most 10% | qhold | tt ss ff sf fs | extracted column |
+| wl_at_lopen | 0.313% of VDD, worst corner ff | at most 10% | qhold | tt ss ff sf fs | extracted column |
+| olat_hold_slack | 0.286 ns, worst corner ff | at least 0 | qhold | tt ss ff sf fs | extracted column |
+| slice_read_access | 2.32 ns, worst of 10 | at most 5 | readslice | ss, 10 samples | extracted column |
+| slice_rbl_margin | 797 mV, worst of 10 | at least 150 | readslice | ff, 10 samples | extracted column |
+| slice_rbl_margin_weak_keeper | 905 mV, worst of 10 | at least 150 | readslice | sf, 10 samples | extracted column |
 | read_current | 42.4 uA | at least 25 | model | ss | extracted column |
 | lv_read_access | 4.87 ns | at most 5 | access | ss at 1.2 V | extracted column |
 | lv_write_time (open) | 3.38 ns | at most 2 | write | ss at 1.2 V | extracted column |
-| lv_write_margin | 163 mV, worst of 40 | at least 0 | wslice | fs at 1.2 V | extracted column |
-| lv_write_margin_spread | 0.144 | at most 0.222 | wslice | fs at 1.2 V, 40 samples | extracted column |
-| lv_rbl_margin | 459 mV, worst of 10 | at least 150 | readslice | ff and sf at 1.2 V | extracted column |
+| lv_write_margin | 186 mV, worst of 40 | at least 0 | wslice | fs at 1.2 V | extracted column |
+| lv_write_margin_spread | 0.133 | at most 0.222 | wslice | fs at 1.2 V, 40 samples | extracted column |
+| lv_rbl_margin | 455 mV, worst of 10 | at least 150 | readslice | ff and sf at 1.2 V | extracted column |
 | lv_hold_margin | 398 mV, worst of 40 | at least 250 | hold | ff and ss at 1.2 V, -40 C and 125 C | schematic cell |
 | lv_floating_bitline (open) | 49.6% of VDD at ss, 75.9% at fs | at least 50% | write | ss and fs at 1.2 V | extracted column |
 
-The model bench measures the far cell's net read current, the bitline capacitance, the sense trip and delay, the driver delays and the write time in block simulations at each corner, runs the model in Icarus with them and runs the macro's own access simulation. The model's access times agree with the transistors' within 1.10, 1.34, 0.98, 1.24 and 2.29% at tt, ss, ff, sf and fs. The routed controller has 791 instances (176 of them taps) and 7,229 um2 of cells in a 14,332 um2 die, and the flow took 2.9 minutes in the CI run. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the timing diagram, the model's agreement, the march cases and the plots.
+The model bench measures the far cell's net read current, the bitline capacitance, the sense trip and delay, the driver delays and the write time in block simulations at each corner, runs the model in Icarus with them and runs the macro's own access simulation. The model's access times agree with the transistors' within 1.10, 1.39, 0.98, 1.53 and 2.17% at tt, ss, ff, sf and fs. The routed controller has 791 instances (176 of them taps) and 7,229 um2 of cells in a 14,332 um2 die, and the flow took 2.9 minutes in the CI run. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the timing diagram, the model's agreement, the march cases and the plots.
 
 The four planted faults were each caught by the run. A WREN driver length typed as 1.8 um for 0.18 um moved write_time at ss to 2.47 ns. A read driver length of 1 um for 0.15 um, in the cell netlist and the column layout together, moved the model bench's read current at ss to 20.9 uA. A controller without the reset of fail left 1 unknown output bit. A missing RFOOT contact in the layout failed the column's LVS.
 
-The write margin at fs has a mean of 437 mV and a sigma of 37.7 mV over its 40 samples, so the mean less 4.5 sigma (the point that 256 cells with at most 0.1% of macros failing need) is 267 mV. At 1.2 V the mean is 231 mV, the sigma 33.3 mV and the mean less 4.5 sigma 82 mV. In the leak bench at ff the far column's RBL and that of a copy with every read foot grounded both dip, by 8.2 mV and 9.9 mV, and the dip is word-line coupling at the falling edge. 0.2 ns before that edge, after 20 ns of the read phase, the grounded copy's RBL sits only 0.43 mV below the real one, because the 15 off read stacks leak about 1 nA in all, so in this kit a grounded foot would cost almost nothing at the specified corners. The hold margin was at least 524 mV at ff and 558 mV at ss. The figures of the leak bench in this paragraph come from the landed circuit (commit f651104) and were not taken again. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um). The block benches at the crossings of the ranges are in doc/crossings.rst, and every one of them met its row.
+The write margin at fs has a mean of 449 mV and a sigma of 40.9 mV over its 40 samples, so the mean less 4.5 sigma (the point that 256 cells with at most 0.1% of macros failing need) is 265 mV. At 1.2 V the mean is 240 mV, the sigma 32.0 mV and the mean less 4.5 sigma 96 mV. These samples and those of the read slice differ from the earlier runs' (366 mV worst at fs, 2.18 ns worst read at ss), because ngspice draws each device's mismatch in netlist order and the slices now place fewer devices ahead of the column. Without mismatch the new slices agree with the old within 1 ps on every edge but one word line (7 ps), and the write margin at fs within 0.13 mV. In the leak bench at ff the far column's RBL and that of a copy with every read foot grounded both dip, by 8.2 mV and 9.9 mV, and the dip is word-line coupling at the falling edge. 0.2 ns before that edge, after 20 ns of the read phase, the grounded copy's RBL sits only 0.43 mV below the real one, because the 15 off read stacks leak about 1 nA in all, so in this kit a grounded foot would cost almost nothing at the specified corners. The hold margin was at least 524 mV at ff and 558 mV at ss. The figures of the leak bench in this paragraph come from the landed circuit (commit f651104) and were not taken again. The off current per um measured at ff is 0.21 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um). The block benches at the crossings of the ranges are in doc/crossings.rst, and every one of them met its row.
 
 The corners are locked as below. In this kit's models fs is the slow-n, fast-p corner and sf the fast-n, slow-p one, so fs bounds write-ability at the low supply and cold, and sf bounds bitline leakage against the weak p keeper at the high supply and hot.
 
@@ -128,22 +128,27 @@ The corners are locked as below. In this kit's models fs is the slow-n, fast-p c
 
 The drawn column is 4.03 um wide at its pitch and 116.9 um tall. It holds the 16 cells at a 5.88 um pitch (23.7 um2 a cell), the replica row above them, and the precharge, the sense and the write driver below them ([doc/column_layout.png](doc/column_layout.png)). It passes Magic's full rules and KLayout's deck with no error and matches its schematic in LVS (149 devices, 56 ports). Word lines, the replica line and RFOOT run in metal 1 across the column, the bitlines in metal 2 in the order WBL, RBL, VSS, VDD, WBLB. Its wiring capacitance is 172.5 fF, of which RBL takes about 22 fF.
 
-The clean-clone CI run of commit 67f6d08 (`.ci/run` with an empty HOME and CI=true, under /usr/bin/time) exited 0 in 37.7 minutes of wall time with `-j 8` on 8 cores, and took 255 core-minutes of user and system time. That misses the budget of at most 200 core-minutes and the aim of 30 minutes, so `ci_cost` stands in `signoff/pending`. On a 2-core machine the same work would take about 128 minutes, over CI's 120-minute limit. The table gives the core-minutes of each bench in that run, from the times of its run folders.
+The clean-clone CI run of commit 5e25ccf (`.ci/run` with an empty HOME and CI=true, under /usr/bin/time) exited 0 in 39.7 minutes of wall time with `-j 8` on 8 cores, and took 268 core-minutes of user and system time. That misses the budget of at most 200 core-minutes and the aim of 30 minutes, so `ci_cost` stands in `signoff/pending`. On a 2-core machine the same work would take about 134 minutes, over CI's 120-minute limit. The machine was slower than that of the earlier run of commit 67f6d08 (255 core-minutes, 37.7 minutes): the pattern bench, whose deck and circuit did not change, took 108 core-minutes against 84.4 there, so the cuts below do not show in the total. The table gives the core-minutes of each bench in the run of 5e25ccf, from the times of its run folders; the three planted faults took 6.5 more, and the column configuration, the build and the tests the rest.
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| pattern | 6 | 84.4 | 15.0 |
-| wslice | 120 | 47.0 | 0.4 |
-| write | 7 | 20.5 | 3.3 |
-| readslice | 50 | 20.0 | 0.3 |
-| qhold | 5 | 16.5 | 3.5 |
-| access | 5 | 15.6 | 4.0 |
-| standby | 1 | 6.4 | 6.4 |
-| power | 1 | 4.6 | 4.6 |
-| leak | 1 | 4.1 | 4.1 |
-| model, hold, offcurrent, march, reset, flow, faults, column, build and tests | | about 36 | |
+| pattern | 6 | 108.0 | 19.1 |
+| write | 7 | 28.0 | 4.4 |
+| model | 5 | 24.8 | 6.4 |
+| wslice | 120 | 24.7 | 0.4 |
+| access | 5 | 19.9 | 5.6 |
+| readslice | 50 | 11.2 | 0.3 |
+| qhold | 5 | 10.9 | 2.3 |
+| standby | 1 | 9.1 | 9.1 |
+| power | 1 | 6.7 | 6.7 |
+| flow | 1 | 5.8 | 5.8 |
+| leak | 1 | 5.2 | 5.2 |
+| march | 1 | 3.8 | 3.8 |
+| hold | 240 | 3.4 | 0.1 |
 
-The pattern, standby, power, leak and write-slice decks now cap the time step at 1 ns and leave the edges to the truncation-error control. On the landed circuit this cut the pattern at tt from 15.2 to 12.4 minutes and the standby bench from 15.9 to 5.7 minutes with every printed figure unchanged within ngspice's tolerance; the same cap moved timing figures of access, write and qhold by up to 10 ps, so those decks keep their 50 ps cap. The write slice now places the whole row decoder, which made each of its runs about 2.5 times longer, and the 1.2 V rows added about 45 core-minutes. The rows run as below: every row of `signoff/jabram.toml` and `signoff/column.toml` runs in CI, the 64-cycle pattern at 1.2 V (lv_pattern) and the floor search run under `make lowvoltage`, and the crossings and plots under `make crossings`, `make plots` and `make plots-low-supply`.
+A profile of one pattern run at tt (the run deck with `rusage all` after its transient, on the machine of that CI run, with three other runs beside it) took 1,444 s. Setup took 19 s, of which 14.3 s was subcircuit expansion. Device evaluation took 878 s (61%), matrix factorisation 354 s (25%), solves 48 s, truncation-error checks 73 s, and the remaining 76 s (5%) holds the rest, the event-driven bridges and the controller in d_cosim among it. The run took 7,937 time points, 1,531 of them rejected, and 33,846 iterations on 19,014 equations. The kit defines its model cards inside each transistor's subcircuit, so ngspice expands a copy for every instance (581,124 lines after expansion, 2.6 GB), and each evaluation is bound by memory. Four changes that leave the circuit alone were timed on the first 120 ns of the same run: Gear integration took 25% more iterations, a 200 ps step cap 24% more and a 2 ns cap 7% fewer, and device bypass on the access bench at ss cut evaluation by 10% but added 9% iterations. Only the 2 ns cap saved time, too little to change the steps of the bench that signs the pattern off, so the pattern deck and every figure it prints are unchanged.
+
+The cuts come from the other benches and from the memory. The row decoder is now built from a row cell, so the write and read slices place only the rows they use, and the write slice sets each trial's header level without re-parsing its circuit (design failures, sections 6.1 and 6.2). A search run of the write slice at fs now takes 14 to 17 s against 42 to 44 s. The qhold and read-slice decks now take the same 1 ns step cap as the pattern, standby, power, leak and write-slice decks, which halves their runs; at ss it moved olat_hold_slack by 6 ps and slice_read_ns by 3 ps. The access and write decks keep their 50 ps cap, because with 1 ns several Q bits of the read at ss, 1.2 V crossed after the end of the 5 ns window, and the lowest level of the undriven write bitline, sampled more coarsely, read 50.2% of VDD and met lv_floating_bitline (design failures, sections 6.3 and 6.4). CI and the Makefile run ngspice with transparent huge pages for its heap (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`), which gave bit-identical output and cut the first 120 ns of the pattern at tt from 144 s to 128 s; the pattern bench took 117 core-minutes in a CI run of commit f17ed93 without them and 108 with them. At the earlier run's speed the slices and the qhold deck give back about 45 core-minutes. The rows run as below: every row of `signoff/jabram.toml` and `signoff/column.toml` runs in CI, the 64-cycle pattern at 1.2 V (lv_pattern) and the floor search run under `make lowvoltage`, and the crossings and plots under `make crossings`, `make plots` and `make plots-low-supply`.
 
 A whole-macro run peaks at 2.8 GB (the largest resident set in the CI run, measured with /usr/bin/time). No run was made on a 2-core machine.
 
@@ -173,7 +178,7 @@ The folders hold the following.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf block a file, and the script that types out the row decoder |
+| cells/ | one block a file: the cell, the column's leaves, the latch, control, and the row decoder with its row cell, predecoder, header and replica driver |
 | netlist/ | column and top level, with the scripts that type them out |
 | layout/ | the Magic script of the column and its PNG renderer |
 | benches/ | ngspice decks, and the script that types out their pin vectors |
@@ -186,4 +191,4 @@ The folders hold the following.
 | signoff/ | the locked limits, the macro and column configurations and the pending list |
 | doc/ | datasheet, design review, design failures, crossings, standby leakage and the plots |
 
-The files `cells/row_decoder.spice`, `netlist/column.spice`, `netlist/jabram.spice`, `benches/*.vec`, `benches/access_25mhz.sp` and `benches/write_25mhz.sp` are generated by the scripts beside them and are committed with them; `make test` checks that they are up to date. `doc/column_layout.png` is drawn by `layout/render.py`, and the other PNGs in doc/ by `scripts/plots.py` from the runs of `make plots`. Every other netlist and deck is hand-written, and the column layout is drawn by `layout/column.tcl` at build time and never committed.
+The files `netlist/column.spice`, `netlist/jabram.spice`, `benches/*.vec`, `benches/access_25mhz.sp` and `benches/write_25mhz.sp` are generated by the scripts beside them and are committed with them; `make test` checks that they are up to date. `doc/column_layout.png` is drawn by `layout/render.py`, and the other PNGs in doc/ by `scripts/plots.py` from the runs of `make plots`. Every other netlist and deck is hand-written, and the column layout is drawn by `layout/column.tcl` at build time and never committed.
