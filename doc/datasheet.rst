@@ -175,7 +175,7 @@ not drawn.
    * - standby_current
      - 8.63 uA
      - at most 25 uA
-     - ff
+     - ff, clock stopped low or CE low
      - extracted
      - standby
    * - supply_current
@@ -364,15 +364,17 @@ control and the latches are not drawn, so the macro's area is not given.
 7. Supply currents
 ==================
 
-The standby current with the clock stopped, the worst data background and the
-worst Q, is 8.63 uA at ff (standby bench, extracted), against at most 25 uA.
-With CE low, or with the clock stopped, the word lines stay low, RFOOT stays
-high and every bitline is held at VDD. The supply current at 50 MHz with
-alternating writes and reads of complementary words (addresses 5 and 10) is
-0.269 mA at tt (power bench, extracted), against at most 0.4 mA, which is
-9.7 pJ a cycle at 1.8 V. The off current per um at ff is 0.214 nA/um for
-nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8 (1 um by 0.18 um)
-(offcurrent bench, schematic devices).
+The standby current with the clock stopped low, or stopped high after a cycle
+with CE low, the worst data background and the worst Q, is 8.63 uA at ff
+(standby bench, extracted), against at most 25 uA. With CE low, or with the
+clock stopped low, the word lines stay low, RFOOT stays high and every bitline
+is held at VDD. A clock stopped high after a cycle with CE high holds that
+access open, with its word line high, and is not standby. The supply current
+at 50 MHz with alternating writes and reads of complementary words (addresses
+5 and 10) is 0.269 mA at tt (power bench, extracted), against at most
+0.4 mA, which is 9.7 pJ a cycle at 1.8 V. The off current per um at ff is
+0.214 nA/um for nfet_01v8 (1 um by 0.15 um) and 12.0 nA/um for pfet_01v8
+(1 um by 0.18 um) (offcurrent bench, schematic devices).
 
 8. Margins
 ==========

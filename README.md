@@ -74,7 +74,7 @@ The table gives each figure of `signoff run signoff/jabram.toml` as `.ci/run` ra
 | hold_margin | 524 mV, worst of 40 | at least 250 | hold | ff and ss at 1.5 V, 125 C | schematic cell |
 | rbl_margin | 848 mV | at least 150 | leak | ff | extracted column |
 | write_time | 1.11 ns | at most 2 | write | ss | extracted column |
-| standby_current | 8.63 uA | at most 25 | standby | ff | extracted column |
+| standby_current | 8.63 uA | at most 25 | standby | ff, clock stopped low or CE low | extracted column |
 | supply_current | 0.269 mA | at most 0.4 | power | tt | extracted column |
 | model_access | 0.98% to 2.17% | at most 15% | model | tt ss ff sf fs | model against extracted column |
 | march_failures | 0 | at most 0 | march | none (Icarus) | model |
