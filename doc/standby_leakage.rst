@@ -49,24 +49,24 @@ The standby bench ramps the supply, writes a background with real cycles,
 reads the opposite word so that every Q holds the opposite value, and stops
 the clock first low and then high with CE low. Each 40 ns window starts 50 ns
 after the last edge. The table gives the result (standby bench, ff, extracted
-column, `.ci/run` in a clean clone).
+column, `.ci/run` in a clean clone of commit ce2d361).
 
 ==============  ==========  ===========
 Background      Clock stop  IDD (uA)
 ==============  ==========  ===========
-0x0000          low         8.25
-0x0000          high        9.05
-0xFFFF          low         8.18
-0xFFFF          high        9.03
+0x0000          low         8.63
+0x0000          high        8.43
+0xFFFF          low         8.60
+0xFFFF          high        8.47
 ==============  ==========  ===========
 
-The two halves of every window agree within 0.83%, and every measured cell
-and Q held its value. The clock stopped high draws 0.8 uA more than stopped
-low, and that difference was not broken down by device. The word-line header
-is switched by RDEN and WREN, and the precharge and restore gates take the
-latched CE, so with CE low and the clock high the word lines stay low and
-every bitline stays held at VDD. The bench checks the measured cells, Q, and
-the RBL, WBL and WBLB of every column at the start and end of each window,
-and all of them held.
-The worst figure of 9.05 uA is below the specification's 25 uA with 16 uA
+The two halves of every window agree within 1.32%, and every measured cell
+and Q held its value. The clock stopped high draws 0.13 uA to 0.21 uA less
+than stopped low, and that difference was not broken down by device. The
+word-line header is switched by RDEN and WREN, and the precharge and restore
+gates take the latched CE, so with CE low and the clock high the word lines
+stay low and every bitline stays held at VDD. The bench checks the measured
+cells, Q, and the RBL, WBL and WBLB of every column at the start and end of
+each window, and all of them held.
+The worst figure of 8.63 uA is below the specification's 25 uA with 16 uA
 to spare.
